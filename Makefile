@@ -1,0 +1,41 @@
+CELLS := sample_switch cdac comparator ready_detector
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LOGIC := build/logic/sar_logic.spice
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: all netlists logic sim test check clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch cells/%.sym cells/xschemrc scripts/xschem_netlist.sh
+	scripts/xschem_netlist.sh $< $@
+
+# LOGIC
+logic: $(LOGIC)
+
+build/logic/sar_logic.v: rtl/sar_logic.sv scripts/synth_logic.tcl
+	mkdir -p build/logic
+	yosys -q -c scripts/synth_logic.tcl
+
+$(LOGIC): build/logic/sar_logic.v scripts/logic_netlist.tcl
+	tclsh scripts/logic_netlist.tcl $< $@
+
+# SIMULATION AND CHECKS
+sim: all
+	signoff sim signoff/bukrin.toml accuracy --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(SIGNOFF_CONFIGS); do \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
