@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.bench import TRACK, BenchError, Environment, simulate  # noqa: E402
+from measure.search import bisect_transition  # noqa: E402
+from measure.waves import WaveError  # noqa: E402
+
+TRANSITIONS = [128, 256, 512, 768]
+BIT_TIME = 16e-9                       # generous CLKC period for the simulation windows
+SIGNALS = ["v(start)", "v(ready)", "v(outp)", "v(outn)", "v(clkc)", "v(done)", "v(test_out)",
+           "v(topp)", "v(topn)"]
+
+
+def lowest_set_bit(code):
+    return (code & -code).bit_length() - 1 if code else 9
+
+
+def deciding_index(code):
+    """Position, from the first, of the comparison that decides code against code - 1."""
+    return 9 - lowest_set_bit(code)
+
+
+class Hold:
+    def __init__(self, env):
+        self.env = env
+        self.cpu = 0.0
+        self.runs = 0
+
+    def normal(self, code, level, tag):
+        index = deciding_index(code)
+        stop = TRACK + (index + 1) * BIT_TIME + 10e-9
+        waves, cpu = simulate(self.env, f"normal{code}_{tag}", [level], stop, SIGNALS)
+        self.cpu += cpu
+        self.runs += 1
+        half = self.env.vdd / 2
+        ready = waves.crossings("ready", half, "rise", TRACK)
+        clkc = waves.crossings("clkc", half, "rise", TRACK)
+        if len(ready) <= index or len(clkc) <= index:
+            raise BenchError(f"normal mode, code {code}: {len(ready)} decisions by {stop * 1e9:.0f} ns")
+        decisions = [int(waves.value_at("outp", when) > waves.value_at("outn", when)) for when in ready]
+        upper = [(code >> (9 - position)) & 1 for position in range(index)]
+        if decisions[:index] != upper:
+            raise BenchError(f"normal mode, code {code}: earlier decisions {decisions[:index]} left the bracket")
+        return decisions[index], waves, clkc[index]
+
+    def test(self, code, level, tag, stop=TRACK + 40e-9):
+        waves, cpu = simulate(self.env, f"test{code}_{tag}", [level], stop, SIGNALS, test_code=code)
+        self.cpu += cpu
+        self.runs += 1
+        half = self.env.vdd / 2
+        ready = waves.crossings("ready", half, "rise", TRACK)
+        clkc = waves.crossings("clkc", half, "rise", TRACK)
+        done = waves.crossings("done", half, "rise", TRACK)
+        if len(ready) != 1 or len(clkc) != 1 or not done:
+            raise BenchError(f"test mode, code {code}: {len(ready)} firings, {len(done)} DONE edges")
+        return int(waves.value_at("test_out", waves.time[-1]) > half), waves, clkc[0]
+
+
+def difference(waves, when):
+    return waves.value_at("topp", when) - waves.value_at("topn", when)
+
+
+def main():
+    env = Environment.from_env()
+    lsb = env.lsb
+    hold = Hold(env)
+    worst = 0.0
+    for code in TRANSITIONS:
+        ideal = (code - 512) * lsb
+        normal = bisect_transition(lambda level, index: hold.normal(code, level, index)[0],
+                                   ideal - 2 * lsb, ideal + 2 * lsb, 0.25 * lsb)
+        test = bisect_transition(lambda level, index: hold.test(code, level, index)[0],
+                                 ideal - 2 * lsb, ideal + 2 * lsb, 0.25 * lsb)
+        normal_level = sum(normal) / 2
+        test_level = sum(test) / 2
+        gap = abs(normal_level - test_level) / lsb
+        worst = max(worst, gap)
+        print(f"normal_{code}_lsb = {(normal_level - ideal) / lsb:.3f}")
+        print(f"test_{code}_lsb = {(test_level - ideal) / lsb:.3f}")
+        print(f"diff_{code}_lsb = {gap:.3f}")
+
+        # TOP PLATES AT THE DECIDING EDGE
+        _, test_waves, test_edge = hold.test(code, normal_level, "edge", stop=TRACK + 80e-9)
+        settled = difference(test_waves, test_waves.time[-1])
+        _, normal_waves, normal_edge = hold.normal(code, normal_level, "edge")
+        print(f"edge_test_{code}_lsb = {abs(difference(test_waves, test_edge) - settled) / lsb:.3f}")
+        print(f"edge_normal_{code}_lsb = {abs(difference(normal_waves, normal_edge) - settled) / lsb:.3f}")
+    print(f"max_diff_lsb = {worst:.3f}")
+    print(f"runs = {hold.runs}")
+    print(f"cpu_s = {hold.cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, WaveError, ValueError) as error:
+        print(f"dac_hold: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,149 @@
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from measure.waves import Waves
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PERIOD = 250e-9
+TRACK = 60e-9
+EDGE = 1e-9
+
+
+PROBES = {"ready": "xdut.ready", "outp": "xdut.outp", "outn": "xdut.outn", "clkc": "xdut.clkc",
+          "topp": "xdut.topp", "topn": "xdut.topn"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def probe_list(signals):
+    """Save names for signals, with the converter's inner nets reached through the fixture."""
+    names = []
+    for signal in signals:
+        inner = signal[2:-1]
+        if signal.startswith("v(") and inner in PROBES:
+            names.append(f"v({PROBES[inner]})")
+        else:
+            names.append(signal)
+    return names
+
+
+def rename(waves):
+    for short, inner in PROBES.items():
+        if inner in waves.signals:
+            waves.signals[short] = waves.signals.pop(inner)
+    return waves
+
+
+@dataclass
+class Environment:
+    corner: str
+    vdd: float
+    vref: float
+    vcm: float
+    header: str
+    netlist: str
+    directory: Path
+
+    @classmethod
+    def from_env(cls, environ=None):
+        environ = os.environ if environ is None else environ
+        try:
+            return cls(
+                corner=environ["SIGNOFF_CORNER"],
+                vdd=float(environ["SIGNOFF_VDD"]),
+                vref=float(environ["SIGNOFF_VREF"]),
+                vcm=float(environ["SIGNOFF_VCM"]),
+                header=environ["SIGNOFF_HEADER"],
+                netlist=environ["SIGNOFF_NETLIST"],
+                directory=Path(environ["SIGNOFF_DIR"]),
+            )
+        except KeyError as error:
+            raise BenchError(f"missing environment variable {error.args[0]}") from None
+        except ValueError as error:
+            raise BenchError(f"unreadable corner value: {error}") from None
+
+    @property
+    def lsb(self):
+        return 2.0 * self.vref / 1024
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.9f}" for time, value in points) + ")"
+
+
+def input_points(levels, vcm, sign):
+    """Side voltages for one differential level a period, each applied as its track phase starts."""
+    points = [(0.0, vcm + sign * levels[0] / 2)]
+    for index, level in enumerate(levels[1:], start=1):
+        start = index * PERIOD
+        points.append((start, vcm + sign * levels[index - 1] / 2))
+        points.append((start + EDGE, vcm + sign * level / 2))
+    return points
+
+
+def converter_deck(env, title, levels, stop, signals, data_file, test_code=None, step=0.2e-9):
+    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT_CELLS
+    code = 0 if test_code is None else test_code
+    params = " ".join(f"tc{bit}={(code >> bit) & 1}" for bit in range(10))
+    save = " ".join(signals)
+    lines = [
+        f"* {title} at {env.corner}",
+        f".include {env.header}",
+        f".include {env.netlist}",
+        f".include {kit}",
+        f".include {ROOT / 'spice/bukrin_adc.spice'}",
+        f".include {ROOT / 'build/logic/sar_logic.spice'}",
+        f".include {ROOT / 'benches/converter_fixture.spice'}",
+        f".param test_en={0 if test_code is None else 1} {params}",
+        f"vinp vinp_src 0 {pwl(input_points(levels, env.vcm, +1))}",
+        f"vinn vinn_src 0 {pwl(input_points(levels, env.vcm, -1))}",
+        f"vstart start_src 0 pulse({{vdd}} 0 {TRACK:g} {EDGE:g} {EDGE:g} {PERIOD - TRACK - 2 * EDGE:g} {PERIOD:g})",
+        "vrst_n rst_n_src 0 pwl(0 0 30n 0 31n {vdd})",
+        f".save {save}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:g} {stop:g}",
+        f"wrdata {data_file} {save}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(deck_text, name, directory):
+    """Runs one deck in batch mode and returns its CPU seconds; any error stops the bench."""
+    directory.mkdir(parents=True, exist_ok=True)
+    deck = directory / f"{name}.sp"
+    log = directory / f"{name}.log"
+    deck.write_text(deck_text)
+    before = _children_cpu()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if errors:
+        raise BenchError(f"ngspice reported: {errors[0].strip()}; see {log}")
+    return _children_cpu() - before
+
+
+def simulate(env, name, levels, stop, signals, test_code=None):
+    data = f"{name}.txt"
+    deck = converter_deck(env, name, levels, stop, probe_list(signals), data, test_code)
+    cpu = run_ngspice(deck, name, env.directory)
+    return rename(Waves.read(env.directory / data)), cpu

@@ -1,0 +1,126 @@
+import bisect
+import statistics
+from dataclasses import dataclass, field
+
+from measure.waves import WaveError
+
+BITS = 10
+CODE_SIGNALS = [f"code{bit}" for bit in range(BITS - 1, -1, -1)]
+
+
+@dataclass
+class Conversion:
+    track_start: float
+    sample: float
+    end: float                       # next START rising, or the end of the run
+    decisions: list = field(default_factory=list)
+    decision_times: list = field(default_factory=list)
+    clkc_rises: list = field(default_factory=list)
+    done: float = None
+    code: int = None
+    test_out: int = None
+
+    @property
+    def complete(self):
+        return self.done is not None and len(self.decisions) == BITS
+
+    @property
+    def decided_code(self):
+        if len(self.decisions) != BITS:
+            return None
+        return sum(bit << (BITS - 1 - index) for index, bit in enumerate(self.decisions))
+
+    @property
+    def last_decision(self):
+        if len(self.decision_times) < BITS:
+            return None
+        return self.decision_times[BITS - 1] - self.sample
+
+
+def split(waves, vdd, read_code=True):
+    """One record for every START falling edge that has a rising edge before it."""
+    half = vdd / 2
+    rises = waves.crossings("start", half, "rise")
+    falls = waves.crossings("start", half, "fall")
+    records = []
+    for sample in falls:
+        earlier = [rise for rise in rises if rise < sample]
+        if not earlier:
+            continue
+        later = [rise for rise in rises if rise > sample]
+        end = later[0] if later else waves.time[-1]
+        record = Conversion(track_start=earlier[-1], sample=sample, end=end)
+        for when in waves.crossings("ready", half, "rise", sample, end):
+            record.decision_times.append(when)
+            record.decisions.append(int(waves.value_at("outp", when) > waves.value_at("outn", when)))
+        record.clkc_rises = waves.crossings("clkc", half, "rise", sample, end)
+        done = waves.crossings("done", half, "rise", sample, end)
+        if done:
+            record.done = done[0]
+            settle = min(end, waves.time[-1]) - 0.1e-9
+            if settle <= record.done:
+                raise WaveError(f"the run ends too soon after DONE at {record.done:g} s")
+            if read_code:
+                bits = [int(waves.value_at(name, settle) > half) for name in CODE_SIGNALS]
+                record.code = sum(bit << (BITS - 1 - index) for index, bit in enumerate(bits))
+            if "test_out" in waves.signals:
+                record.test_out = int(waves.value_at("test_out", settle) > half)
+        records.append(record)
+    return records
+
+
+def spread_and_gain(codes_high, codes_low, level_high, level_low, lsb):
+    """Largest distance from each level's median, and gain error from the medians, in percent."""
+    if not codes_high or not codes_low:
+        raise ValueError("both levels need codes")
+    median_high = statistics.median(codes_high)
+    median_low = statistics.median(codes_low)
+    spread = max(
+        max(abs(code - median_high) for code in codes_high),
+        max(abs(code - median_low) for code in codes_low),
+    )
+    ideal = (level_high - level_low) / lsb
+    gain_error = 100.0 * ((median_high - median_low) / ideal - 1.0)
+    return spread, gain_error
+
+
+def bit_periods(records):
+    """Worst CLKC period of each bit, from one rising edge to the next, over complete conversions."""
+    worst = [0.0] * (BITS - 1)
+    for record in records:
+        if len(record.clkc_rises) < BITS:
+            continue
+        for index in range(BITS - 1):
+            period = record.clkc_rises[index + 1] - record.clkc_rises[index]
+            worst[index] = max(worst[index], period)
+    return worst
+
+
+def dac_margin(waves, record, band):
+    """Least time the top-plate difference stood within band of its value at a CLKC rising edge.
+
+    Each window starts at the decision before the edge, where the DAC begins to move.
+    """
+    margins = []
+    for index, edge in enumerate(record.clkc_rises[1:], start=1):
+        previous = [when for when in record.decision_times if when < edge]
+        if not previous:
+            continue
+        start = previous[-1]
+        final = waves.value_at("topp", edge) - waves.value_at("topn", edge)
+        last_out = start
+        time = waves.time
+        first = bisect.bisect_right(time, start)
+        last = bisect.bisect_left(time, edge)
+        for position in range(first, last):
+            difference = waves["topp"][position] - waves["topn"][position]
+            if abs(difference - final) > band:
+                last_out = time[position]
+        margins.append(edge - last_out)
+    return min(margins) if margins else None
+
+
+def power(waves, vdd, vref, start, stop):
+    supply = -vdd * waves.average("i:vdd", start, stop)
+    reference = -vref * waves.average("i:vrefp_source", start, stop)
+    return supply + reference

@@ -1,0 +1,168 @@
+import pytest
+
+from measure import conversions
+from measure.transfer import endpoint_inl
+from measure.waves import WaveError, Waves
+
+VDD = 1.8
+NS = 1e-9
+
+
+def digital(edges, time, start=0.0):
+    """A 0/VDD signal with 0.1 ns edges at the given times, sampled on time."""
+    values = []
+    for when in time:
+        level = start
+        for edge in edges:
+            if when >= edge + 0.1 * NS:
+                level = 1.0 - level
+            elif when > edge:
+                share = (when - edge) / (0.1 * NS)
+                level = level + (1.0 - 2 * level) * share
+                break
+        values.append(level * VDD)
+    return values
+
+
+def conversion_waves(code, sample=60.5 * NS, bit=12 * NS, done_at=None, drop_done=False, stop=250 * NS):
+    time = [index * 0.05 * NS for index in range(int(stop / (0.05 * NS)) + 1)]
+    ready_edges, outp_edges, outn_edges, clkc_edges = [], [], [], []
+    for position in range(10):
+        clkc_rise = sample + 3 * NS + position * bit
+        decide = clkc_rise + 2 * NS
+        clkc_edges += [clkc_rise, decide + 0.2 * NS]
+        ready_edges += [decide + 0.1 * NS, decide + 0.6 * NS]
+        target = outp_edges if (code >> (9 - position)) & 1 else outn_edges
+        target += [decide, decide + 0.5 * NS]
+    done_at = done_at if done_at is not None else ready_edges[-1] + 5 * NS
+    signals = {
+        "start": digital([sample], time, start=1.0),
+        "ready": digital(ready_edges, time),
+        "outp": digital(outp_edges, time),
+        "outn": digital(outn_edges, time),
+        "clkc": digital(clkc_edges, time),
+        "done": digital([] if drop_done else [done_at], time),
+    }
+    for bit_index in range(10):
+        signals[f"code{bit_index}"] = digital([done_at] if (code >> bit_index) & 1 else [], time)
+    return Waves(time, signals)
+
+
+def test_first_sample_edge_without_track_start_is_skipped():
+    assert conversions.split(conversion_waves(513), VDD) == []
+
+
+def test_odd_code_is_read_and_decided():
+    waves = conversion_waves(513)
+    waves.signals["start"] = digital([1 * NS, 60.5 * NS], waves.time)
+    [record] = conversions.split(waves, VDD)
+    assert record.decisions == [1, 0, 0, 0, 0, 0, 0, 0, 0, 1]
+    assert record.decided_code == 513
+    assert record.code == 513
+    assert record.complete
+    assert record.last_decision == pytest.approx(3 * NS + 9 * 12 * NS + 2.1 * NS, abs=0.01 * NS)
+
+
+def test_missing_done_is_incomplete():
+    waves = conversion_waves(700, drop_done=True)
+    waves.signals["start"] = digital([1 * NS, 60.5 * NS], waves.time)
+    [record] = conversions.split(waves, VDD)
+    assert not record.complete
+    assert record.code is None
+
+
+def test_code_read_differs_from_decisions():
+    waves = conversion_waves(700)
+    waves.signals["start"] = digital([1 * NS, 60.5 * NS], waves.time)
+    waves.signals["code0"] = digital([200 * NS], waves.time)
+    [record] = conversions.split(waves, VDD)
+    assert record.code == 701
+    assert record.decided_code == 700
+
+
+def test_run_ending_at_done_fails():
+    waves = conversion_waves(5, done_at=249.95 * NS)
+    waves.signals["start"] = digital([1 * NS, 60.5 * NS], waves.time)
+    with pytest.raises(WaveError):
+        conversions.split(waves, VDD)
+
+
+def test_spread_and_gain_known_answer():
+    spread, gain = conversions.spread_and_gain([972, 972, 973], [51, 51, 50], 0.9, -0.9, 2.0 / 1024)
+    assert spread == 1
+    assert gain == pytest.approx(100 * (921 / 921.6 - 1))
+
+
+def test_spread_picks_the_worst_level_in_either_order():
+    assert conversions.spread_and_gain([972, 975], [51, 51], 0.9, -0.9, 2.0 / 1024)[0] == 1.5
+    assert conversions.spread_and_gain([972, 972], [51, 48, 51], 0.9, -0.9, 2.0 / 1024)[0] == 3
+
+
+def test_gain_sign_follows_the_span():
+    assert conversions.spread_and_gain([950], [70], 0.9, -0.9, 2.0 / 1024)[1] < 0
+    assert conversions.spread_and_gain([990], [30], 0.9, -0.9, 2.0 / 1024)[1] > 0
+
+
+def test_gain_needs_both_levels():
+    with pytest.raises(ValueError):
+        conversions.spread_and_gain([], [51], 0.9, -0.9, 2.0 / 1024)
+
+
+def test_bit_periods_take_the_worst_in_either_order():
+    fast = conversions.Conversion(0, 0, 1, clkc_rises=[index * 10.0 for index in range(10)])
+    slow = conversions.Conversion(0, 0, 1, clkc_rises=[index * 12.0 for index in range(10)])
+    assert conversions.bit_periods([fast, slow]) == [12.0] * 9
+    assert conversions.bit_periods([slow, fast]) == [12.0] * 9
+
+
+def settling_waves(tau):
+    time = [index * 0.01 * NS for index in range(2001)]
+    topp, topn = [], []
+    for when in time:
+        step = 0.0 if when < 2 * NS else 0.25 * (1 - pow(2.718281828, -(when - 2 * NS) / tau))
+        topp.append(0.9 - step)
+        topn.append(0.9 + step)
+    return Waves(time, {"topp": topp, "topn": topn})
+
+
+def test_dac_margin_known_answer():
+    import math
+    tau = 0.3 * NS
+    record = conversions.Conversion(0, 0, 20 * NS, decision_times=[1.9 * NS], clkc_rises=[0.5 * NS, 8 * NS])
+    band = 1e-3
+    margin = conversions.dac_margin(settling_waves(tau), record, band)
+    # difference is 0.5 (1 - exp(-t / tau)); it enters the band around its value at 8 ns at time t
+    final = 0.5 * (1 - math.exp(-6 * NS / tau))
+    entry = 2 * NS - tau * math.log((0.5 - final + band) / 0.5)
+    assert margin == pytest.approx(8 * NS - entry, abs=0.02 * NS)
+
+
+def test_dac_margin_shrinks_with_slower_settling():
+    record = conversions.Conversion(0, 0, 20 * NS, decision_times=[1.9 * NS], clkc_rises=[0.5 * NS, 8 * NS])
+    fast = conversions.dac_margin(settling_waves(0.3 * NS), record, 1e-3)
+    slow = conversions.dac_margin(settling_waves(0.6 * NS), record, 1e-3)
+    assert slow < fast
+
+
+def test_power_from_supply_and_reference():
+    time = [0.0, 1e-6]
+    waves = Waves(time, {"i:vdd": [-50e-6, -50e-6], "i:vrefp_source": [-10e-6, -10e-6]})
+    assert conversions.power(waves, 1.8, 1.0, 0, 1e-6) == pytest.approx(100e-6)
+
+
+def test_endpoint_inl_known_answer_in_both_orders():
+    straight = [64 + 64 * index for index in range(15)]
+    bent = list(straight)
+    bent[4] += 2
+    assert endpoint_inl(straight) == 0
+    assert endpoint_inl(bent) == 2
+    assert endpoint_inl(list(reversed(bent))) == 2
+    bent[9] -= 3
+    assert endpoint_inl(bent) == 3
+
+
+def test_endpoint_inl_rejects_short_or_flat_input():
+    with pytest.raises(ValueError):
+        endpoint_inl([1, 2])
+    with pytest.raises(ValueError):
+        endpoint_inl([5, 7, 5])
