@@ -39,3 +39,10 @@ check: test
 
 clean:
 	rm -rf build
+
+# LOGIC BENCH
+.PHONY: logic-test
+logic-test: rtl/sar_logic.sv tests/logic/sar_logic_tb.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/sar_logic_tb.vvp tests/logic/sar_logic_tb.sv rtl/sar_logic.sv
+	vvp -n build/logic/sar_logic_tb.vvp

@@ -1,0 +1,99 @@
+// Self-timed bit sequencer, result register and DAC-hold test mode of the SAR converter.
+module sar_logic (
+    input  logic       START,
+    input  logic       RST_N,
+    input  logic       TEST_EN,
+    input  logic [9:0] TEST_CODE,
+    input  logic       OUTP,
+    input  logic       OUTN,
+    input  logic       SETTLED,
+    input  logic       HOLD_P,
+    input  logic       HOLD_N,
+    output logic       RUN,
+    output logic       FIRE,
+    output logic [8:0] DP,
+    output logic [8:0] DN,
+    output logic [9:0] CODE,
+    output logic       DONE,
+    output logic       TEST_OUT
+);
+
+    logic       clear_n;
+    logic [9:0] p, n;        // decision pairs, index 0 decides the MSB
+    logic [9:0] decided;
+    logic [9:0] armed;       // the decision before each bit is in
+    logic       finished;
+    logic       hold;
+    logic       strobe;
+    logic       code_strobe;
+    logic       test_strobe;
+    logic [8:0] mask;        // TEST_CODE has a bit set at or below m
+    logic       test_hold;
+    logic [8:0] test_p, test_n;
+
+    assign clear_n = RST_N & ~START;
+
+    // DECISIONS
+    assign decided = p | n;
+    assign armed   = {decided[8:0], 1'b1};
+
+    always_ff @(posedge OUTP or negedge clear_n)
+        if (!clear_n) p <= '0;
+        else          p <= p | (armed & ~n);
+
+    always_ff @(posedge OUTN or negedge clear_n)
+        if (!clear_n) n <= '0;
+        else          n <= n | (armed & ~p);
+
+    // LOOP CONTROL
+    assign finished = TEST_EN ? decided[0] : decided[9];
+    assign FIRE     = ~finished;
+    assign hold     = HOLD_P & HOLD_N;
+
+    // Gate RUN with clear_n rather than RST_N alone. DONE falls a reset
+    // delay after START rises, which may come before hold falls.
+    assign RUN = hold & ~DONE & clear_n;
+
+    // RESULT
+    // Block the strobe while a comparator output is high. Finished rises a
+    // clock-to-output delay after OUTP or OUTN, which may beat SETTLED falling.
+    assign strobe      = SETTLED & finished & ~(OUTP | OUTN);
+    assign code_strobe = strobe & ~TEST_EN;
+    assign test_strobe = strobe & TEST_EN;
+
+    always_ff @(posedge strobe or negedge clear_n)
+        if (!clear_n) DONE <= 1'b0;
+        else          DONE <= 1'b1;
+
+    always_ff @(posedge code_strobe or negedge RST_N)
+        if (!RST_N) CODE <= '0;
+        else
+            for (int i = 0; i < 10; i++)
+                CODE[9 - i] <= p[i];
+
+    always_ff @(posedge test_strobe or negedge RST_N)
+        if (!RST_N) TEST_OUT <= 1'b0;
+        else        TEST_OUT <= p[0];
+
+    // DAC CONTROLS
+    // In test mode the DAC stands as at the comparison of TEST_CODE against
+    // the code below it.
+    assign test_hold = TEST_EN & hold;
+
+    // The test decision lands in p[0] and n[0], so a multiplexer keeps it off
+    // the MSB. The lower decisions stay clear in test mode and need none.
+    for (genvar m = 0; m < 9; m++) begin : dac
+        assign mask[m]   = |TEST_CODE[m:0];
+        assign test_p[m] = test_hold & mask[m] &  TEST_CODE[m + 1];
+        assign test_n[m] = test_hold & mask[m] & ~TEST_CODE[m + 1];
+
+        if (m == 8) begin : msb
+            assign DP[m] = TEST_EN ? test_p[m] : p[8 - m];
+            assign DN[m] = TEST_EN ? test_n[m] : n[8 - m];
+        end else begin : lower
+            assign DP[m] = test_p[m] | p[8 - m];
+            assign DN[m] = test_n[m] | n[8 - m];
+        end
+    end
+
+endmodule
