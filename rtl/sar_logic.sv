@@ -27,6 +27,7 @@ module sar_logic (
     logic       strobe;
     logic       code_strobe;
     logic       test_strobe;
+    logic       done_clock;
     logic [8:0] mask;        // TEST_CODE has a bit set at or below m
     logic       test_hold;
     logic [8:0] test_p, test_n;
@@ -61,7 +62,11 @@ module sar_logic (
     assign code_strobe = strobe & ~TEST_EN;
     assign test_strobe = strobe & TEST_EN;
 
-    always_ff @(posedge strobe or negedge clear_n)
+    // Clock DONE one gate after the CODE register, so that CODE is in place
+    // when DONE rises.
+    sar_clock_or done_gate (.a(code_strobe), .b(test_strobe), .y(done_clock));
+
+    always_ff @(posedge done_clock or negedge clear_n)
         if (!clear_n) DONE <= 1'b0;
         else          DONE <= 1'b1;
 
@@ -96,4 +101,12 @@ module sar_logic (
         end
     end
 
+endmodule
+
+module sar_clock_or (
+    input  logic a,
+    input  logic b,
+    output logic y
+);
+    assign y = a | b;
 endmodule

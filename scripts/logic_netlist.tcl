@@ -18,13 +18,13 @@ set wire_per_input 1.0
 
 # KIT PORT ORDER
 proc read_kit {path} {
+    global devices
     if {[catch {open $path} channel]} {
         fail "cannot read the kit's cell netlist $path"
     }
     set text [string map {"\r" ""} [read $channel]]
     close $channel
     regsub -all {\n\+} $text " " text
-    global devices
     set ports [dict create]
     set cell ""
     foreach line [split $text "\n"] {
@@ -455,6 +455,7 @@ foreach name $port_names {
 }
 
 # NODE NAMES
+# ngspice folds the case of node names, so names are kept apart in lower case.
 proc spice_name {key} {
     set name [string trimleft $key "\\"]
     regsub -all {[^A-Za-z0-9_\[\]]} $name "_" name
@@ -462,16 +463,16 @@ proc spice_name {key} {
 }
 
 set node [dict create]
-set taken [dict create VDD 1 VSS 1 0 1]
+set taken [dict create vdd 1 vss 1 0 1]
 set shorts {}
 set ties {}
 foreach key $port_bits {
     set root [find $key]
     set name [spice_name $key]
-    if {[dict exists $taken $name]} {
+    if {[dict exists $taken [string tolower $name]]} {
         fail "$source: port $name clashes with a supply or another port"
     }
-    dict set taken $name 1
+    dict set taken [string tolower $name] 1
     if {[dict exists $node $root]} {
         lappend shorts [list [dict get $node $root] $name]
     } else {
@@ -495,10 +496,10 @@ proc node_of {key} {
     set base [spice_name $root]
     set name $base
     set count 0
-    while {[dict exists $taken $name]} {
+    while {[dict exists $taken [string tolower $name]]} {
         set name "${base}_[incr count]"
     }
-    dict set taken $name 1
+    dict set taken [string tolower $name] 1
     dict set node $root $name
     return $name
 }
@@ -552,6 +553,9 @@ foreach instance $instances {
 
 # Ports tied to a constant get a tie cell, and ports that share a net a
 # zero-volt source, since a subcircuit cannot join two of its own ports.
+if {$ties ne "" && [dict get $kit sky130_fd_sc_hd__conb_1] ne {VGND VNB VPB VPWR HI LO}} {
+    fail "the kit's sky130_fd_sc_hd__conb_1 has other ports than VGND VNB VPB VPWR HI LO"
+}
 set count 0
 foreach tie $ties {
     lassign $tie port level
@@ -561,6 +565,7 @@ foreach tie $ties {
     } else {
         lappend lines "Xtie$count VSS VSS VDD VDD $free $port sky130_fd_sc_hd__conb_1"
     }
+    dict set used $free 1
     incr transistors [dict get $devices sky130_fd_sc_hd__conb_1]
 }
 set count 0
@@ -610,4 +615,4 @@ file mkdir [file dirname $target]
 set channel [open $target w]
 puts $channel [join $output "\n"]
 close $channel
-puts "$module: [expr {[llength $instances] + [llength $ties]}] cells, $transistors transistors, [dict size $used] nets"
+puts "$module: [expr {[llength $instances] + [llength $ties]}] cells, $transistors transistors, $count wire loads"

@@ -87,6 +87,28 @@ module sar_logic_tb;
         end
     end
 
+    // DAC GLITCH MONITOR
+    // Each control rises at most once a period or reset and never while tracking.
+    logic [17:0] dac_last = '0;
+    logic [17:0] dac_risen = '0;
+    int          dac_glitches = 0;
+
+    always @(posedge START or negedge RST_N) dac_risen = '0;
+
+    always @(DP, DN) begin
+        logic [17:0] dac_now;
+        dac_now = {DP, DN};
+        for (int bit_index = 0; bit_index < 18; bit_index++)
+            if (dac_now[bit_index] === 1'b1 && dac_last[bit_index] !== 1'b1) begin
+                if (START || dac_risen[bit_index]) begin
+                    dac_glitches++;
+                    $display("FAIL %t: DAC control %0d rose again or while tracking", $realtime, bit_index);
+                end
+                dac_risen[bit_index] = 1'b1;
+            end
+        dac_last = dac_now;
+    end
+
     // CHECKS
     task automatic expect_true(input bit condition, input string what);
         checks++;
@@ -114,12 +136,15 @@ module sar_logic_tb;
         return {dp, dn};
     endfunction
 
-    // One period, START rising at its beginning; a short track time keeps
-    // START low for less than a whole conversion.
-    task automatic period(input real input_level, input real low_time);
+    // One period, START rising at its beginning. The mode changes while
+    // tracking, and a short low time abandons the conversion.
+    task automatic period(input real input_level, input real low_time,
+                          input logic test_enable = 1'b0, input logic [9:0] test_code = '0);
         level = input_level;
         START = 1'b1;
         #1;
+        TEST_EN = test_enable;
+        TEST_CODE = test_code;
         expect_true(!DONE, "DONE falls when START rises");
         expect_true(DP == '0 && DN == '0, "DAC controls clear while tracking");
         #(TRACK - 1.0);
@@ -145,8 +170,7 @@ module sar_logic_tb;
         logic [9:0] held = CODE;
         logic [17:0] masks = test_mask(10'(code));
         int threshold = code == 0 ? 0 : code - 512;
-        TEST_CODE = 10'(code);
-        period(input_level, SWITCH + 2.0);
+        period(input_level, SWITCH + 2.0, 1'b1, 10'(code));
         expect_true({DP, DN} == masks, $sformatf("test %0d: DAC controls %b %b, expected %b",
                                                  code, DP, DN, masks));
         #(PERIOD - TRACK - SWITCH - 2.0);
@@ -182,7 +206,6 @@ module sar_logic_tb;
         expect_true(CODE == 10'd342, "CODE held through an abandoned conversion");
         convert(682);
 
-        TEST_EN = 1'b1;
         hold_test(768, 256.5);
         hold_test(768, 255.5);
         hold_test(512, 0.5);
@@ -194,8 +217,6 @@ module sar_logic_tb;
         hold_test(0, 0.5);
         hold_test(0, -0.5);
 
-        TEST_EN = 1'b0;
-        TEST_CODE = '0;
         convert(513);
 
         // Reset in the middle of a conversion
@@ -208,6 +229,7 @@ module sar_logic_tb;
         #(PERIOD - TRACK - 35.0);
         convert(1);
 
+        expect_true(dac_glitches == 0, $sformatf("%0d DAC control glitches", dac_glitches));
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("%0d passed, %0d failed", checks - failures, failures);
