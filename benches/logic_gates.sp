@@ -10,9 +10,10 @@ Vlogic vdd_logic 0 {vdd}
 .csparam supply = {vdd}
 
 * STIMULUS
-* Codes 513, 342 and 682. After each sample edge HOLD rises in 3 ns and
-* SETTLED 6 ns later, each decision is a 1.4 ns pulse 2 ns after SETTLED rises,
-* and SETTLED falls 0.3 ns after the pulse rises and rises 6 ns after it ends.
+* Codes 513, 342 and 682. HOLD rises 3 ns after each sample edge and SETTLED
+* 6 ns after that. Each decision is a 1.4 ns pulse 2 ns after SETTLED rises.
+* SETTLED falls 0.3 ns after the pulse rises and rises again 6 ns after it
+* ends. After the tenth decision it falls 2 ns later, where RUN would pull it down.
 Vrst rst_in 0 PWL(0 0 20n 0 20.1n {vdd})
 Vstart start_in 0 PWL(0n {vdd} 60n {vdd} 60.1n 0 250n 0 250.1n {vdd} 310n {vdd} 310.1n 0 500n 0
 + 500.1n {vdd} 560n {vdd} 560.1n 0)
@@ -54,13 +55,14 @@ Vsettled settled_in 0 PWL(0n 0 69n 0 69.1n {vdd} 71.3n {vdd} 71.4n 0 78.4n 0 78.
 * DRIVERS
 Xbstart start_in 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
 Xbrst rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
-Xbhold hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+Xbholdp hold_in 0 0 vdd vdd hold_p sky130_fd_sc_hd__buf_2
+Xbholdn hold_in 0 0 vdd vdd hold_n sky130_fd_sc_hd__buf_2
 Xboutp outp_in 0 0 vdd vdd outp sky130_fd_sc_hd__buf_2
 Xboutn outn_in 0 0 vdd vdd outn sky130_fd_sc_hd__buf_2
 Xbsettled settled_in 0 0 vdd vdd settled sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
-Xdut start rst_n 0 0 0 0 0 0 0 0 0 0 0 outp outn settled hold hold run
+Xdut start rst_n 0 0 0 0 0 0 0 0 0 0 0 outp outn settled hold_p hold_n run
 + fire dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 code9 code8 code7
 + code6 code5 code4 code3 code2 code1 code0 done test_out vdd_logic 0 sar_logic
 
