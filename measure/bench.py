@@ -88,7 +88,7 @@ def input_points(levels, vcm, sign):
     return points
 
 
-def converter_deck(env, title, levels, stop, signals, data_file, test_code=None, step=0.2e-9):
+def converter_deck(env, title, levels, stop, signals, data_file, test_code=None, step=1e-9, longest=2e-9):
     kit = Path(os.environ.get("PDK_ROOT", "")) / KIT_CELLS
     code = 0 if test_code is None else test_code
     params = " ".join(f"tc{bit}={(code >> bit) & 1}" for bit in range(10))
@@ -107,10 +107,11 @@ def converter_deck(env, title, levels, stop, signals, data_file, test_code=None,
         f"vstart start_src 0 pulse({{vdd}} 0 {TRACK:g} {EDGE:g} {EDGE:g} {PERIOD - TRACK - 2 * EDGE:g} {PERIOD:g})",
         "vrst_n rst_n_src 0 pwl(0 0 30n 0 31n {vdd})",
         f".save {save}",
+        ".option klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {step:g} {stop:g}",
+        f"tran {step:g} {stop:g} 0 {longest:g}",
         f"wrdata {data_file} {save}",
         ".endc",
         ".end",

@@ -38,9 +38,14 @@ class Conversion:
 
 
 def split(waves, vdd, read_code=True):
-    """One record for every START falling edge that has a rising edge before it."""
+    """One record for every START falling edge with a track phase before it.
+
+    START high at the first time point counts as the start of a track phase.
+    """
     half = vdd / 2
     rises = waves.crossings("start", half, "rise")
+    if waves["start"][0] > half:
+        rises.insert(0, waves.time[0])
     falls = waves.crossings("start", half, "fall")
     records = []
     for sample in falls:

@@ -48,8 +48,19 @@ def conversion_waves(code, sample=60.5 * NS, bit=12 * NS, done_at=None, drop_don
     return Waves(time, signals)
 
 
-def test_first_sample_edge_without_track_start_is_skipped():
-    assert conversions.split(conversion_waves(513), VDD) == []
+def test_sample_edge_needs_a_track_phase_before_it():
+    waves = conversion_waves(513)
+    waves.signals["start"] = digital([10 * NS, 60.5 * NS], waves.time)
+    [record] = conversions.split(waves, VDD)
+    assert record.track_start == pytest.approx(10.05 * NS)
+    waves.signals["start"] = digital([60.5 * NS], waves.time)
+    assert conversions.split(waves, VDD) == []
+
+
+def test_start_high_at_time_zero_opens_a_track_phase():
+    [record] = conversions.split(conversion_waves(513), VDD)
+    assert record.track_start == 0.0
+    assert record.code == 513
 
 
 def test_odd_code_is_read_and_decided():
