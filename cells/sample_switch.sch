@@ -139,12 +139,12 @@ C {devices/lab_pin.sym} 1820 -400 2 0 {name=l30 sig_type=std_logic lab=VSS}
 T {minimum: opens MSW once P has precharged the gate from VDD} 1860 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=MBOT
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
-ad=0.58 pd=4.58
-as=0.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.435 pd=3.58
+as=0.435 ps=3.58
+nrd=0.1933 nrs=0.1933
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 120 -430 2 0 {name=l31 sig_type=std_logic lab=BOT}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l32 sig_type=std_logic lab=TRACKB}
 C {devices/lab_pin.sym} 120 -370 2 0 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -400 2 0 {name=l34 sig_type=std_logic lab=VSS}
-T {W=2: the bottom plate falls with the gate, so no boosted device sees more than 1.98 V} 160 -445 0 0 0.2 0.2 {}
+T {W=1.5: the bottom plate falls with the gate but not ahead of it, which keeps MIN and MX1 within VDD} 160 -445 0 0 0.2 0.2 {}
 T {GATE PULL-DOWN} 0 -260 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=MCAS
 L=0.15
