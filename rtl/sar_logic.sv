@@ -51,9 +51,10 @@ module sar_logic (
     assign FIRE     = ~finished;
     assign hold     = HOLD_P & HOLD_N;
 
-    // Gate RUN with clear_n rather than RST_N alone. DONE falls a reset
-    // delay after START rises, which may come before hold falls.
-    assign RUN = hold & ~DONE & clear_n;
+    // RUN stays high after the last decision, so SETTLED and the strobe stay
+    // high until START rises and the result registers see a full-width clock.
+    // FIRE alone stops the loop.
+    assign RUN = hold & clear_n;
 
     // RESULT
     // Block the strobe while a comparator output is high. Finished rises a

@@ -158,7 +158,7 @@ module sar_logic_tb;
         expect_true(DONE, $sformatf("DONE after converting %0d", code));
         expect_true(CODE == 10'(code), $sformatf("CODE %0d, expected %0d", CODE, code));
         expect_true(fired == 10, $sformatf("%0d comparisons for code %0d, expected 10", fired, code));
-        expect_true(!RUN && !FIRE, "RUN and FIRE low after the conversion");
+        expect_true(RUN && !FIRE, "RUN high and FIRE low after the conversion");
         expect_true(done_rise - last_ready_fall >= TD - 0.01,
                     $sformatf("DONE %.2f ns after the last READY, expected TD", done_rise - last_ready_fall));
         expect_true({DP, DN} == {9'(code >> 1), ~9'(code >> 1)},
