@@ -41,6 +41,7 @@ clean:
 	rm -rf build
 
 # COMPARATOR AND READY DETECTOR
+.PHONY: comparator-sim
 comparator-sim: build/xschem/comparator.spice build/xschem/ready_detector.spice
 	signoff sim signoff/bukrin.toml comparator_timing noise --corner tt,ss_cold,ss_hot,ff_hot -j 2
 	signoff sim signoff/bukrin.toml offset --corner tt --samples 30 -j 2

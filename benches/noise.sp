@@ -55,7 +55,7 @@ xreadyload0 ready 0 0 vdd_logic vdd_logic ready_load0 sky130_fd_sc_hd__inv_1
 xreadyload1 ready 0 0 vdd_logic vdd_logic ready_load1 sky130_fd_sc_hd__inv_1
 xsettledload0 settled 0 0 vdd_logic vdd_logic settled_load0 sky130_fd_sc_hd__inv_1
 xsettledload1 settled 0 0 vdd_logic vdd_logic settled_load1 sky130_fd_sc_hd__inv_1
-* Estimated wire loads: about 100 um of route to the flip-flops on each output, and short runs elsewhere.
+* Estimated wire loads, about 100 um of route to the flip-flops on each output and short runs elsewhere
 cwire_outp outp 0 15f
 cwire_outn outn 0 15f
 cwire_ready ready 0 5f
@@ -63,14 +63,13 @@ cwire_settled settled 0 5f
 cwire_clkc clkc 0 5f
 
 * NOISE ESTIMATE
-* This is an estimate from .noise, not a transient noise run. With RUN high and no input the
-* latch rests at its balanced point with CLKC high: the input pair carries the full evaluation
-* current there and stays saturated, and the latch devices conduct too, so they are counted
-* as well (a pessimistic share, since they are off during most of the integration). The
-* input-referred density between 10 and 100 MHz, where the 50 kOhm feed is filtered away and
-* the spectrum is flat, is integrated over 1/(2 Tint), the noise bandwidth of an integration
-* window Tint. Tint runs from CLKC at VDD/2 to the latch nodes leaving VDD, when the latch
-* NMOS turn on, and comes from a transient of the same circuit.
+* An estimate from .noise, not a transient noise run. With RUN high and no input the latch rests
+* at its balanced point with CLKC high, where the input pair carries the full evaluation current.
+* The input-referred density there also counts the latch devices, which are off for most of the
+* integration, so it errs high. Its mean from 10 to 100 MHz, flat and clear of the 50 kOhm feed,
+* is integrated over 1/(2 Tint), the noise bandwidth of an integration window. Tint runs from
+* CLKC at VDD/2 to the latch nodes leaving VDD as the latch NMOS turn on, and comes from a
+* transient of the same circuit.
 .control
 * BALANCED OPERATING POINT
 op

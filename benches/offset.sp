@@ -51,7 +51,7 @@ xreadyload0 ready 0 0 vdd_logic vdd_logic ready_load0 sky130_fd_sc_hd__inv_1
 xreadyload1 ready 0 0 vdd_logic vdd_logic ready_load1 sky130_fd_sc_hd__inv_1
 xsettledload0 settled 0 0 vdd_logic vdd_logic settled_load0 sky130_fd_sc_hd__inv_1
 xsettledload1 settled 0 0 vdd_logic vdd_logic settled_load1 sky130_fd_sc_hd__inv_1
-* Estimated wire loads: about 100 um of route to the flip-flops on each output, and short runs elsewhere.
+* Estimated wire loads, about 100 um of route to the flip-flops on each output and short runs elsewhere
 cwire_outp outp 0 15f
 cwire_outn outn 0 15f
 cwire_ready ready 0 5f

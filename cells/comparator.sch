@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 20 -670 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -640 0 0 {name=l2 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 20 -610 0 1 {name=l3 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 20 -640 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {low Vt, wide: balanced latch sits high enough to keep the input pair saturated at 1.62 V} 90 -650 0 0 0.2 0.2 {}
+T {low Vt and wide so the balanced latch sits high enough to keep the input pair saturated} 90 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -640 0 0 {name=M12
 L=0.35
 W=4
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 2120 -670 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2080 -640 0 0 {name=l26 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 2120 -610 0 1 {name=l27 sig_type=std_logic lab=drain_p}
 C {devices/lab_pin.sym} 2120 -640 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {small: recharges the integration node, adds little clock load} 2190 -650 0 0 0.2 0.2 {}
+T {small, as it only recharges the integration node and loads the clock} 2190 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -480 0 0 {name=M16
 L=0.15
 W=0.5
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 680 50 0 0 {name=l62 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 720 80 0 1 {name=l63 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 720 50 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {finger of INN} 790 40 0 0 0.2 0.2 {}
-T {TAIL} 0 180 0 0 0.4 0.4 {}
+T {TAIL SWITCH} 0 180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M0
 L=0.5
 W=0.7
@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l65 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l66 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {narrow and long: limits the evaluation current so the pair runs in weak inversion} 90 250 0 0 0.2 0.2 {}
+T {narrow and long to hold the pair in weak inversion during evaluation} 90 250 0 0 0.2 0.2 {}
 T {OUTPUT INVERTERS} 1400 -360 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -280 0 0 {name=M17
 L=0.15
@@ -319,7 +319,7 @@ C {devices/lab_pin.sym} 1420 -200 0 1 {name=l73 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1380 -170 0 0 {name=l74 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 1420 -140 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -170 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {pulls OUTP low during reset} 1490 -180 0 0 0.2 0.2 {}
+T {half the pull-up width, pulls OUTP low at reset} 1490 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -280 0 0 {name=M19
 L=0.15
 W=1.5

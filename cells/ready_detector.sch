@@ -14,7 +14,7 @@ C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=CLKC}
 C {devices/opin.sym} -400 -420 0 0 {name=p7 lab=SETTLED}
 C {devices/iopin.sym} -400 -390 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -400 -360 0 0 {name=p9 lab=VSS}
-T {READY} 0 -760 0 0 0.4 0.4 {}
+T {READY OR GATE} 0 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=M1
 L=0.15
 W=1.5
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 680 -530 0 0 {name=l22 sig_type=std_logic lab=ready_n}
 C {devices/lab_pin.sym} 720 -500 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -530 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {half the pull-up width} 790 -540 0 0 0.2 0.2 {}
-T {HOLDOFF} 1400 -760 0 0 0.4 0.4 {}
+T {HOLDOFF GATE} 1400 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -640 0 0 {name=M7
 L=0.15
 W=0.84
@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 720 -90 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 680 -60 0 0 {name=l55 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l56 sig_type=std_logic lab=stretched}
 C {devices/lab_pin.sym} 720 -60 0 1 {name=l57 sig_type=std_logic lab=VDD}
-T {small: the slow ramp input costs crossbar current} 790 -70 0 0 0.2 0.2 {}
+T {small, as the slow ramp draws crossbar current} 790 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 50 0 0 {name=M14
 L=0.15
 W=0.42
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 720 20 0 1 {name=l58 sig_type=std_logic lab=stretched}
 C {devices/lab_pin.sym} 680 50 0 0 {name=l59 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 720 80 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 50 0 1 {name=l61 sig_type=std_logic lab=VSS}
-T {minimum} 790 40 0 0 0.2 0.2 {}
+T {minimum, on the slow edge} 790 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=M15
 L=0.15
 W=1
@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} 1420 -90 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 -60 0 0 {name=l71 sig_type=std_logic lab=FIRE}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l72 sig_type=std_logic lab=fire_n}
 C {devices/lab_pin.sym} 1420 -60 0 1 {name=l73 sig_type=std_logic lab=VDD}
-T {minimum: FIRE is static during a decision} 1490 -70 0 0 0.2 0.2 {}
+T {minimum, FIRE is static during a decision} 1490 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 50 0 0 {name=M18
 L=0.15
 W=0.42
@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 1420 20 0 1 {name=l74 sig_type=std_logic lab=fire_n}
 C {devices/lab_pin.sym} 1380 50 0 0 {name=l75 sig_type=std_logic lab=FIRE}
 C {devices/lab_pin.sym} 1420 80 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 50 0 1 {name=l77 sig_type=std_logic lab=VSS}
-T {minimum} 1490 40 0 0 0.2 0.2 {}
+T {matched to M17} 1490 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=M19
 L=0.15
 W=1.5
@@ -378,4 +378,4 @@ C {devices/lab_pin.sym} 1420 500 0 1 {name=l90 sig_type=std_logic lab=CLKC}
 C {devices/lab_pin.sym} 1380 530 0 0 {name=l91 sig_type=std_logic lab=fire_n}
 C {devices/lab_pin.sym} 1420 560 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 530 0 1 {name=l93 sig_type=std_logic lab=VSS}
-T {minimum: FIRE falls outside a decision} 1490 520 0 0 0.2 0.2 {}
+T {minimum, FIRE falls outside a decision} 1490 520 0 0 0.2 0.2 {}
