@@ -46,3 +46,9 @@ logic-test: rtl/sar_logic.sv tests/logic/sar_logic_tb.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/sar_logic_tb.vvp tests/logic/sar_logic_tb.sv rtl/sar_logic.sv
 	vvp -n build/logic/sar_logic_tb.vvp
+
+# COMPARATOR AND READY DETECTOR
+.PHONY: comparator-sim
+comparator-sim: build/xschem/comparator.spice build/xschem/ready_detector.spice
+	signoff sim signoff/bukrin.toml comparator_timing noise --corner tt,ss_cold,ss_hot,ff_hot -j 2
+	signoff sim signoff/bukrin.toml offset --corner tt --samples 30 -j 2
