@@ -13,8 +13,10 @@ vstart start_src 0 pulse({vdd} 0 60n 1n 1n 188n 250n)
 vrst_n rst_n_src 0 pwl(0 0 30n 0 31n {vdd})
 .save v(start) v(vinp_src) v(vinn_src) v(xdut.topp) v(xdut.topn) v(done) v(vdd)
 
+.option klu trtol=1 bypass=1
+
 .control
-tran 0.2n 320n
+tran 1n 320n 0 2n
 let half = v(vdd)[0] / 2
 meas tran t_done when v(done)=$&half rise=1
 meas tran t_sample when v(start)=$&half fall=2

@@ -43,10 +43,12 @@ vrst_n rst_n_src 0 pwl(0 0 30n 0 31n {vdd})
 .save v(start) v(xdut.ready) v(xdut.outp) v(xdut.outn) v(done)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
+.option klu trtol=1 bypass=1
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 3750n
+tran 1n 3750n 0 2n
 wrdata transfer.txt v(start) v(xdut.ready) v(xdut.outp) v(xdut.outn) v(done)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
