@@ -29,7 +29,7 @@ $(LOGIC): build/logic/sar_logic.v scripts/logic_netlist.tcl
 sim: all
 	signoff sim signoff/bukrin.toml accuracy --corner tt
 
-test: all
+test: all logic-test
 	$(PYTHON) -m pytest -q tests
 
 check: test

@@ -73,6 +73,9 @@ def main():
     if len(complete) == COUNT and mid_done:
         worst = max([record.last_decision for record in complete] + [mid[0].last_decision])
         print(f"last_bit_ns = {worst * 1e9:.3f}")
+    for index, record in enumerate(records):
+        if record.complete:
+            print(f"code_{index} = {record.code}")
     for index, period in enumerate(periods, start=1):
         print(f"clkc_period_{index}_ns = {period * 1e9:.3f}")
     if margins:

@@ -58,6 +58,8 @@ cwire_ready ready 0 5f
 cwire_settled settled 0 5f
 cwire_clkc clkc 0 5f
 
+.option klu trtol=1 bypass=1
+
 .control
 save v(clkc) v(outp) v(outn) v(vdd_comparator)
 
@@ -74,7 +76,7 @@ repeat 11
   set trial = "$&middle"
   alterparam input_difference = $trial
   reset
-  tran 20p 30n
+  tran 0.1n 30n 0 0.5n
 
   let half = v(vdd_comparator)[0] / 2
   let clock_rise = -1

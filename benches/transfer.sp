@@ -40,7 +40,7 @@ vinn vinn_src 0 pwl(0 {vcm-first/2}
 + 3500n {vcm-(first+13*step)/2} 3501n {vcm-(first+14*step)/2})
 vstart start_src 0 pulse({vdd} 0 60n 1n 1n 188n 250n)
 vrst_n rst_n_src 0 pwl(0 0 30n 0 31n {vdd})
-.save v(start) v(xdut.ready) v(xdut.outp) v(xdut.outn) v(done)
+.save v(start) v(xdut.ready) v(xdut.outp) v(xdut.outn) v(xdut.clkc) v(done)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .option klu trtol=1 bypass=1
@@ -49,7 +49,7 @@ vrst_n rst_n_src 0 pwl(0 0 30n 0 31n {vdd})
 set wr_singlescale
 set wr_vecnames
 tran 1n 3750n 0 2n
-wrdata transfer.txt v(start) v(xdut.ready) v(xdut.outp) v(xdut.outn) v(done)
+wrdata transfer.txt v(start) v(xdut.ready) v(xdut.outp) v(xdut.outn) v(xdut.clkc) v(done)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -58,7 +58,8 @@ def split(waves, vdd, read_code=True):
         for when in waves.crossings("ready", half, "rise", sample, end):
             record.decision_times.append(when)
             record.decisions.append(int(waves.value_at("outp", when) > waves.value_at("outn", when)))
-        record.clkc_rises = waves.crossings("clkc", half, "rise", sample, end)
+        if "clkc" in waves.signals:
+            record.clkc_rises = waves.crossings("clkc", half, "rise", sample, end)
         done = waves.crossings("done", half, "rise", sample, end)
         if done:
             record.done = done[0]

@@ -1,0 +1,61 @@
+Design failures
+===============
+
+Each failure met while building the converter, with its cause and fix.
+
+Sampling switch
+---------------
+
+* **Bottom plate undershoot at turn-on.** The bootstrap capacitor's bottom plate floated while
+  the capacitor charged the gate, and went to -0.6 V, putting 2.39 V on a gate. The device that
+  turns on the gate pull-up is now gated from the protected cascode node, so the gate is first
+  precharged from VDD through the cascode.
+* **Cascode drain-source at 2.13 V.** The protected node floated at VDD - Vt in track and was
+  pulled down fast at turn-off. A PMOS now holds it at VDD in track, the cascode is wide and
+  its pull-down narrow.
+* **HOLD rose before the gate was below 0.4 V**, and later dipped to -0.34 V from coupling. HOLD
+  now has a weak pull-up, a strong pull-down from the protected node and a small MIM load.
+* **Gate-source peak of 1.91 V at ff_hot.** The bootstrap capacitor was too large; 12 x 12 um
+  became 7 x 7 um and the switch was widened to 12 um.
+
+DAC
+---
+
+* **Driver step measured on the wrong edge.** The bit-8 A half's bottom plate is kicked when
+  the B half steps 10 ns later, and a ``fall=last`` measure found that kick. The measure is now
+  windowed to the A step.
+
+Comparator and ready detector
+-----------------------------
+
+* **Delay spread of 3.2 from ss_cold to ff_hot.** A long-channel starved PMOS set TD, 17.2 ns
+  at ss_cold against 5.3 ns at ff_hot. An RC delay of res_high_po and a MIM capacitor replaced
+  it and spreads 2.0 times, close to the DAC drivers.
+* **Input pair in triode at the balanced point.** A strong tail and regular-Vt latch gave about
+  60 ps of integration and a meaningless noise estimate. The tail is now weak and long and the
+  latch wide and low-Vt.
+* **READY and reset at 1.64 ns at ss_cold.** Wider NOR pull-ups, READY inverter and latch reset
+  devices brought it to 1.43 ns.
+
+Logic
+-----
+
+* **Result strobe too narrow.** RUN fell on DONE, which ended SETTLED and the strobe one gate
+  chain later; in a converter trial the CODE register's clock peaked at 1.1 V. RUN now stays
+  high until START rises and FIRE alone stops the loop.
+* **DONE ahead of CODE.** CODE[0] settled 0.93 ns after DONE at ss_cold. DONE is clocked one OR
+  gate after the CODE register; the OR sits in a module of its own so synthesis does not fold
+  it into the strobe.
+* **Flip-flops unknown in Icarus.** With RST_N low from time zero, clear_n never had a falling
+  edge. The bench starts its inputs unknown and then drives them.
+
+Converter simulation
+--------------------
+
+* **Wrong decision on a 6 mV residue.** With a 2 ns largest step and the default trtol of 7,
+  ngspice took one time point across the latch's regeneration and resolved a -6 mV residue as
+  positive, so +0.9 V converted to 984. With trtol = 1 the same conversion gives 981, as the
+  1.7 % attenuation of the DAC predicts. Every converter run now sets trtol = 1.
+* **Runs too slow for CI.** A 20 ps largest step cost about 90 s of CPU for 210 ns. KLU, device
+  bypass and a 2 ns largest step bring a conversion to about 40 s, and the time steps follow
+  the circuit through trtol.
