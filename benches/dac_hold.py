@@ -4,7 +4,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.bench import TRACK, BenchError, Environment, simulate  # noqa: E402
+from measure import conversions  # noqa: E402
+from measure.bench import PERIOD, TRACK, BenchError, Environment, simulate  # noqa: E402
 from measure.search import bisect_transition  # noqa: E402
 from measure.waves import WaveError  # noqa: E402
 
@@ -46,6 +47,16 @@ class Hold:
             raise BenchError(f"normal mode, code {code}: earlier decisions {decisions[:index]} left the bracket")
         return decisions[index], waves, clkc[index]
 
+    def convert(self, code, level):
+        waves, cpu = simulate(self.env, f"convert{code}", [level], PERIOD - 5e-9,
+                              SIGNALS[:6] + [f"v({name})" for name in conversions.CODE_SIGNALS])
+        self.cpu += cpu
+        self.runs += 1
+        records = conversions.split(waves, self.env.vdd)
+        if len(records) != 1 or not records[0].complete:
+            raise BenchError(f"normal conversion near code {code} did not complete")
+        return records[0].code
+
     def test(self, code, level, tag, stop=TRACK + 40e-9):
         waves, cpu = simulate(self.env, f"test{code}_{tag}", [level], stop, SIGNALS, test_code=code)
         self.cpu += cpu
@@ -70,10 +81,17 @@ def main():
     worst = 0.0
     for code in TRANSITIONS:
         ideal = (code - 512) * lsb
+
+        # BRACKETS
+        # A normal conversion at the ideal level shows how far gain and offset move the
+        # transition; both searches start from there, 2 LSB either side.
+        converted = hold.convert(code, ideal)
+        centre = ideal + (code - converted - 0.5) * lsb
+        print(f"start_{code} = {converted}")
         normal = bisect_transition(lambda level, index: hold.normal(code, level, index)[0],
-                                   ideal - 2 * lsb, ideal + 2 * lsb, 0.25 * lsb)
+                                   centre - 2 * lsb, centre + 2 * lsb, 0.25 * lsb)
         test = bisect_transition(lambda level, index: hold.test(code, level, index)[0],
-                                 ideal - 2 * lsb, ideal + 2 * lsb, 0.25 * lsb)
+                                 centre - 2 * lsb, centre + 2 * lsb, 0.25 * lsb)
         normal_level = sum(normal) / 2
         test_level = sum(test) / 2
         gap = abs(normal_level - test_level) / lsb
@@ -83,6 +101,9 @@ def main():
         print(f"diff_{code}_lsb = {gap:.3f}")
 
         # TOP PLATES AT THE DECIDING EDGE
+        # At 512 no capacitor switches, so there is nothing to settle.
+        if code == 512:
+            continue
         _, test_waves, test_edge = hold.test(code, normal_level, "edge", stop=TRACK + 80e-9)
         settled = difference(test_waves, test_waves.time[-1])
         _, normal_waves, normal_edge = hold.normal(code, normal_level, "edge")
