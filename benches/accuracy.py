@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import conversions  # noqa: E402
-from measure.bench import PERIOD, TRACK, BenchError, Environment, simulate  # noqa: E402
+from measure.bench import LEAD, PERIOD, SAMPLE, BenchError, Environment, simulate  # noqa: E402
 from measure.search import bisect_transition  # noqa: E402
 from measure.waves import WaveError  # noqa: E402
 
@@ -15,48 +17,84 @@ SIGNALS = ["v(start)", "v(ready)", "v(outp)", "v(outn)", "v(clkc)", "v(done)"] +
     [f"v({name})" for name in conversions.CODE_SIGNALS] + \
     ["v(topp)", "v(topn)", "i(vdd)", "i(vrefp_source)"]
 def first_decision(env, level, index):
-    waves, cpu = simulate(env, f"search{index:02d}", [level], TRACK + 30e-9,
-                          ["v(start)", "v(ready)", "v(outp)", "v(outn)"])
-    ready = waves.crossings("ready", env.vdd / 2, "rise", TRACK)
+    waves, cpu = simulate(env, f"search{index:02d}", [level], SAMPLE + 30e-9,
+                          ["v(start)", "v(ready)", "v(outp)", "v(outn)"], folder="search")
+    ready = waves.crossings("ready", env.vdd / 2, "rise", SAMPLE)
     if not ready:
         raise BenchError(f"no first decision at {level * 1e3:.4f} mV")
     return int(waves.value_at("outp", ready[0]) > waves.value_at("outn", ready[0])), cpu
 
 
-def main():
-    env = Environment.from_env()
+@dataclass
+class Part:
+    records: list
+    power: float
+    periods: int
+    margins: list
+    cpu: float
+
+
+def sequence(env, name, levels, primed):
+    """Converts levels in one run. A primed run first converts the level before the first one
+    and drops it, so every counted conversion follows a full-scale step as in one long run.
+    """
+    run_levels = ([-levels[0]] if primed else []) + levels
+    stop = LEAD + len(run_levels) * PERIOD
+    waves, cpu = simulate(env, name, run_levels, stop, SIGNALS, folder=name)
+    records = conversions.split(waves, env.vdd)
+    if len(records) != len(run_levels):
+        raise BenchError(f"{name}: {len(records)} sample edges, expected {len(run_levels)}")
+    records = records[1:] if primed else records
+    power = conversions.power(waves, env.vdd, env.vref, LEAD + PERIOD, stop)
+    margins = [conversions.dac_margin(waves, record, env.lsb / 4) for record in records if record.complete]
+    return Part(records, power, len(run_levels) - 1, [margin for margin in margins if margin is not None], cpu)
+
+
+def mid_scale(env):
+    """Brackets the mid-scale transition by first decisions alone, then converts once inside it."""
     lsb = env.lsb
     cpu_total = 0.0
 
-    # ALTERNATING SEQUENCE
-    levels = [LEVEL if index % 2 == 0 else -LEVEL for index in range(COUNT)]
-    waves, cpu = simulate(env, "sequence", levels, COUNT * PERIOD, SIGNALS)
-    cpu_total += cpu
-    records = conversions.split(waves, env.vdd)[:COUNT]
-    if len(records) != COUNT:
-        raise BenchError(f"{len(records)} sample edges, expected {COUNT}")
-    complete = [record for record in records if record.complete]
-    high = [record.code for level, record in zip(levels, records) if record.complete and level > 0]
-    low = [record.code for level, record in zip(levels, records) if record.complete and level < 0]
-    spread, gain_error = conversions.spread_and_gain(high, low, LEVEL, -LEVEL, lsb)
-    mismatches = sum(1 for record in complete if record.code != record.decided_code)
-    power = conversions.power(waves, env.vdd, env.vref, PERIOD, COUNT * PERIOD)
-    periods = conversions.bit_periods(complete)
-    margins = [conversions.dac_margin(waves, record, lsb / 4) for record in complete]
-    margins = [margin for margin in margins if margin is not None]
-
-    # MID-SCALE TRANSITION
     def decide(level, index):
         nonlocal cpu_total
         decision, cpu = first_decision(env, level, index)
         cpu_total += cpu
         return decision
 
-    low_end, high_end = bisect_transition(decide, -8 * lsb, 8 * lsb, 0.1 * lsb)
+    # The bracket is off centre, so no trial lands on the exact balance of the nominal circuit.
+    low_end, high_end = bisect_transition(decide, -8.05 * lsb, 7.95 * lsb, 0.1 * lsb)
     middle = (low_end + high_end) / 2
-    mid_waves, cpu = simulate(env, "mid", [middle], PERIOD, SIGNALS[:6 + 10])
-    cpu_total += cpu
-    mid = conversions.split(mid_waves, env.vdd)
+    waves, cpu = simulate(env, "mid", [middle], LEAD + PERIOD, SIGNALS[:6 + 10], folder="search")
+    records = conversions.split(waves, env.vdd)
+    return middle, records, cpu_total + cpu
+
+
+def main():
+    env = Environment.from_env()
+    lsb = env.lsb
+    levels = [LEVEL if index % 2 == 0 else -LEVEL for index in range(COUNT)]
+
+    # The two halves of the sequence and the mid-scale search share nothing, so they run side
+    # by side. The second half is primed with the level before it.
+    half = COUNT // 2
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        first = pool.submit(sequence, env, "sequence_a", levels[:half], False)
+        second = pool.submit(sequence, env, "sequence_b", levels[half:], True)
+        search = pool.submit(mid_scale, env)
+        parts = [first.result(), second.result()]
+        middle, mid, search_cpu = search.result()
+    records = parts[0].records + parts[1].records
+    sequence_cpu = sum(part.cpu for part in parts)
+
+    # ALTERNATING SEQUENCE
+    complete = [record for record in records if record.complete]
+    high = [record.code for level, record in zip(levels, records) if record.complete and level > 0]
+    low = [record.code for level, record in zip(levels, records) if record.complete and level < 0]
+    spread, gain_error = conversions.spread_and_gain(high, low, LEVEL, -LEVEL, lsb)
+    mismatches = sum(1 for record in complete if record.code != record.decided_code)
+    power = sum(part.power * part.periods for part in parts) / sum(part.periods for part in parts)
+    periods = conversions.bit_periods(complete)
+    margins = parts[0].margins + parts[1].margins
     mid_done = int(len(mid) == 1 and mid[0].complete)
 
     # FIGURES
@@ -80,7 +118,8 @@ def main():
         print(f"clkc_period_{index}_ns = {period * 1e9:.3f}")
     if margins:
         print(f"dac_margin_ns = {min(margins) * 1e9:.3f}")
-    print(f"cpu_s = {cpu_total:.1f}")
+    print(f"cpu_sequence_s = {sequence_cpu:.1f}")
+    print(f"cpu_search_s = {search_cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -9,13 +9,13 @@
 .param lsb={2*vref/1024} level={1.5*lsb}
 vinp vinp_src 0 {vcm+level/2}
 vinn vinn_src 0 {vcm-level/2}
-vstart start_src 0 pulse({vdd} 0 60n 1n 1n 188n 250n)
+vstart start_src 0 pulse(0 {vdd} 20n 1n 1n 59n 250n)
 vrst_n rst_n_src 0 pwl(0 0 30n 0 31n {vdd})
 .save v(done) v(vdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .option klu trtol=1 bypass=1
 
 .control
-tran 1n 245n 0 2n
+tran 1n 265n 0 2n
 let half = v(vdd)[0] / 2
 let t_done = -1
 meas tran t_done when v(done)=$&half rise=1
@@ -26,7 +26,7 @@ end
 let code = 0
 let weight = 512
 foreach bit 9 8 7 6 5 4 3 2 1 0
-  meas tran level_$bit find v(code$bit) at=244n
+  meas tran level_$bit find v(code$bit) at=264n
   let code = code + weight * (level_$bit gt half)
   let weight = weight / 2
 end

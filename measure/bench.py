@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +11,8 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PERIOD = 250e-9
 TRACK = 60e-9
 EDGE = 1e-9
+LEAD = 20e-9                  # hold phase before the first track, so the bootstrap capacitors charge
+SAMPLE = LEAD + TRACK         # first sample edge
 
 
 PROBES = {"ready": "xdut.ready", "outp": "xdut.outp", "outn": "xdut.outn", "clkc": "xdut.clkc",
@@ -82,7 +83,7 @@ def input_points(levels, vcm, sign):
     """Side voltages for one differential level a period, each applied as its track phase starts."""
     points = [(0.0, vcm + sign * levels[0] / 2)]
     for index, level in enumerate(levels[1:], start=1):
-        start = index * PERIOD
+        start = LEAD + index * PERIOD
         points.append((start, vcm + sign * levels[index - 1] / 2))
         points.append((start + EDGE, vcm + sign * level / 2))
     return points
@@ -104,7 +105,7 @@ def converter_deck(env, title, levels, stop, signals, data_file, test_code=None,
         f".param test_en={0 if test_code is None else 1} {params}",
         f"vinp vinp_src 0 {pwl(input_points(levels, env.vcm, +1))}",
         f"vinn vinn_src 0 {pwl(input_points(levels, env.vcm, -1))}",
-        f"vstart start_src 0 pulse({{vdd}} 0 {TRACK:g} {EDGE:g} {EDGE:g} {PERIOD - TRACK - 2 * EDGE:g} {PERIOD:g})",
+        f"vstart start_src 0 pulse(0 {{vdd}} {LEAD:g} {EDGE:g} {EDGE:g} {TRACK - EDGE:g} {PERIOD:g})",
         "vrst_n rst_n_src 0 pwl(0 0 30n 0 31n {vdd})",
         f".save {save}",
         ".option klu trtol=1 bypass=1",
@@ -119,32 +120,32 @@ def converter_deck(env, title, levels, stop, signals, data_file, test_code=None,
     return "\n".join(lines) + "\n"
 
 
-def _children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_ngspice(deck_text, name, directory):
-    """Runs one deck in batch mode and returns its CPU seconds; any error stops the bench."""
+    """Runs one deck in batch mode and returns its CPU seconds; any error stops the bench.
+
+    The CPU time is that of this ngspice process alone, so runs may go on in parallel threads.
+    """
     directory.mkdir(parents=True, exist_ok=True)
     deck = directory / f"{name}.sp"
     log = directory / f"{name}.log"
     deck.write_text(deck_text)
-    before = _children_cpu()
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
-                                stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=directory,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited with {process.returncode}; see {log}")
     errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
     if errors:
         raise BenchError(f"ngspice reported: {errors[0].strip()}; see {log}")
-    return _children_cpu() - before
+    return usage.ru_utime + usage.ru_stime
 
 
-def simulate(env, name, levels, stop, signals, test_code=None):
+def simulate(env, name, levels, stop, signals, test_code=None, folder=None):
+    directory = env.directory if folder is None else env.directory / folder
     data = f"{name}.txt"
     deck = converter_deck(env, name, levels, stop, probe_list(signals), data, test_code)
-    cpu = run_ngspice(deck, name, env.directory)
-    return rename(Waves.read(env.directory / data)), cpu
+    cpu = run_ngspice(deck, name, directory)
+    return rename(Waves.read(directory / data)), cpu

@@ -37,6 +37,17 @@ class Conversion:
         return self.decision_times[BITS - 1] - self.sample
 
 
+def deciding_index(code):
+    """Position, from the first, of the comparison that decides code against code - 1.
+
+    That is the comparison of the lowest set bit; code 0 has none and compares like 512.
+    """
+    if not 0 <= code < 1 << BITS:
+        raise ValueError(f"code {code} is out of range")
+    lowest = (code & -code).bit_length() - 1 if code else BITS - 1
+    return BITS - 1 - lowest
+
+
 def split(waves, vdd, read_code=True):
     """One record for every START falling edge with a track phase before it.
 

@@ -177,3 +177,19 @@ def test_endpoint_inl_rejects_short_or_flat_input():
         endpoint_inl([1, 2])
     with pytest.raises(ValueError):
         endpoint_inl([5, 7, 5])
+
+
+def test_deciding_comparison_of_major_carries():
+    assert conversions.deciding_index(512) == 0
+    assert conversions.deciding_index(768) == 1
+    assert conversions.deciding_index(256) == 1
+    assert conversions.deciding_index(128) == 2
+    assert conversions.deciding_index(513) == 9
+    assert conversions.deciding_index(0) == 0
+
+
+def test_deciding_index_rejects_codes_out_of_range():
+    with pytest.raises(ValueError):
+        conversions.deciding_index(1024)
+    with pytest.raises(ValueError):
+        conversions.deciding_index(-1)
