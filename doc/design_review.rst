@@ -52,9 +52,11 @@ named as in ``signoff/bukrin.toml`` and figures as ``bench.figure``.
    * - R5
      - Long runs sit at the 30-minute time-out; dac_hold needed about 50 full transients.
      - Serious
-     - Each dac_hold step simulates only to its deciding comparison, brackets are the ideal
-       transition plus and minus 2 LSB with four halvings, and converter runs use KLU, device
-       bypass and a 2 ns largest step with trtol = 1.
+     - Each dac_hold step simulates only to its deciding comparison, and both searches start
+       from a normal conversion's code, plus and minus 2 LSB with four halvings. Converter runs
+       use KLU, device bypass and a 2 ns largest step with trtol = 1. The accuracy sequence runs
+       as two halves side by side, the second primed with the level before it, beside the
+       mid-scale search, and dac_hold searches two transitions at a time.
      - CPU time of ``accuracy``, ``dac_hold`` and ``transfer`` at tt and ss_cold in the README.
    * - R6
      - A capture strobe lagging the tenth READY could store a stale CODE[0].

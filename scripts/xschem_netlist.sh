@@ -1,5 +1,4 @@
 #!/bin/sh
-# xschem_netlist.sh CELL.sch OUT.spice
 set -e
 sch=$1
 out=$2
