@@ -110,8 +110,8 @@ def transition(env, code):
 def main():
     env = Environment.from_env()
 
-    # Transitions share nothing, so two are searched at a time.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Transitions share nothing, so all four are searched side by side.
+    with ThreadPoolExecutor(max_workers=len(TRANSITIONS)) as pool:
         results = list(pool.map(lambda code: transition(env, code), TRANSITIONS))
     for lines, _, _ in results:
         print("\n".join(lines))

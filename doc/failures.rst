@@ -56,8 +56,8 @@ Converter simulation
   with START high at time zero. The bootstrap capacitors charge only while START is low, so in
   the first track phase the switches barely conducted and the top plates kept their
   operating-point values (1.17 V for a 1.35 V input). Every bench now opens with a 20 ns hold
-  phase under reset, and the datasheet asks for START low for at least that long before the
-  first track phase after power-up.
+  phase under reset, and the README asks for START low for at least that long before the first
+  track phase after power-up.
 
 * **Wrong decision on a 6 mV residue.** With a 2 ns largest step and the default trtol of 7,
   ngspice took one time point across the latch's regeneration and resolved a -6 mV residue as
