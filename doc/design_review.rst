@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the
-requirements, the locked limits and the plan. They worked concrete cases by hand, with no
-simulation. A second review of the plan brought two more cases (S1 and S2 below). Each case
-that held is listed here with the change it caused and the run that now covers it. Benches are
+The plan went through a design review before design work, on the requirements, the locked
+limits and the plan alone. Its cases were worked by hand, with no simulation. A second review
+of the plan added two cases (S1 and S2 below). Each case that held is listed here with the
+change it caused and the run that now covers it. Benches are
 named as in ``signoff/bukrin.toml`` and figures as ``bench.figure``.
 
 .. list-table::
