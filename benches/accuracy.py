@@ -7,9 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import conversions  # noqa: E402
-from measure.bench import LEAD, PERIOD, SAMPLE, BenchError, Environment, simulate  # noqa: E402
+from measure.bench import LEAD, PERIOD, SAMPLE, BenchError, Environment, simulate, run_bench  # noqa: E402
 from measure.search import bisect_transition  # noqa: E402
-from measure.waves import WaveError  # noqa: E402
 
 LEVEL = 0.9
 COUNT = 32
@@ -123,8 +122,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, WaveError, ValueError) as error:
-        print(f"accuracy: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "accuracy")

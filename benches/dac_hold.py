@@ -7,9 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import conversions  # noqa: E402
 from measure.conversions import deciding_index  # noqa: E402
-from measure.bench import LEAD, PERIOD, SAMPLE, BenchError, Environment, simulate  # noqa: E402
+from measure.bench import LEAD, PERIOD, SAMPLE, BenchError, Environment, simulate, run_bench  # noqa: E402
 from measure.search import bisect_transition  # noqa: E402
-from measure.waves import WaveError  # noqa: E402
 
 TRANSITIONS = [128, 256, 512, 768]
 BIT_TIME = 12e-9                       # CLKC period allowed in a simulation window, twice the tt value
@@ -121,8 +120,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, WaveError, ValueError) as error:
-        print(f"dac_hold: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "dac_hold")

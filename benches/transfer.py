@@ -6,9 +6,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import conversions  # noqa: E402
-from measure.bench import BenchError, rename  # noqa: E402
+from measure.bench import BenchError, rename, run_bench  # noqa: E402
 from measure.transfer import endpoint_inl  # noqa: E402
-from measure.waves import WaveError, Waves  # noqa: E402
+from measure.waves import Waves  # noqa: E402
 
 LEVELS = 15
 
@@ -34,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, WaveError, ValueError) as error:
-        print(f"transfer: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "transfer")

@@ -48,7 +48,8 @@ named as in ``signoff/bukrin.toml`` and figures as ``bench.figure``.
      - Serious
      - The agreement figure will come from the accuracy run itself, the planted circuit fault
        aims at the settling row, and every bench sets ``minutes``.
-     - One whole CI run, timed; the CPU time of every bench is in the README.
+     - One whole ``.ci/run`` on a clean clone, timed at 32 minutes on 8 cores; the CPU time of
+       every bench is in the README. The 30-minute aim is not met yet.
    * - R5
      - Long runs sit at the 30-minute time-out; dac_hold needed about 50 full transients.
      - Serious

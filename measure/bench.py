@@ -1,10 +1,11 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from measure.waves import Waves
+from measure.waves import WaveError, Waves
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -149,3 +150,12 @@ def simulate(env, name, levels, stop, signals, test_code=None, folder=None):
     deck = converter_deck(env, name, levels, stop, probe_list(signals), data, test_code)
     cpu = run_ngspice(deck, name, directory)
     return rename(Waves.read(directory / data)), cpu
+
+
+def run_bench(main, name):
+    """Runs a bench's main; a failed measurement exits non-zero with one line on stderr."""
+    try:
+        main()
+    except (BenchError, WaveError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

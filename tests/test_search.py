@@ -43,3 +43,23 @@ def test_reversed_bracket_fails():
     decide, _ = threshold(0.0)
     with pytest.raises(ValueError):
         bisect_transition(decide, 1.0, -1.0, 0.1)
+
+
+def test_failed_bench_exits_with_one_line(capsys):
+    from measure.bench import run_bench
+
+    def broken():
+        raise BenchError("no decision at 0.1 mV")
+    with pytest.raises(SystemExit) as stop:
+        run_bench(broken, "accuracy")
+    assert stop.value.code == 1
+    assert capsys.readouterr().err == "accuracy: no decision at 0.1 mV\n"
+
+
+def test_input_levels_change_as_each_track_phase_starts():
+    from measure.bench import input_points
+    points = input_points([0.9, -0.9, 0.9], 0.9, +1)
+    assert [round(time * 1e9, 3) for time, _ in points] == [0, 270, 271, 520, 521]
+    assert [round(value, 6) for _, value in points] == [1.35, 1.35, 0.45, 0.45, 1.35]
+    mirrored = input_points([0.9, -0.9, 0.9], 0.9, -1)
+    assert [round(value, 6) for _, value in mirrored] == [0.45, 0.45, 1.35, 1.35, 0.45]

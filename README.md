@@ -35,8 +35,9 @@ schematic, drawn by `scripts/plot_conversion.py` from that run's waveform table.
 ## Results
 
 Every figure below comes from the schematic netlists with estimated wire loads, since no layout
-is drawn yet. They were made by one run of `make check`, in which `signoff run
-signoff/bukrin.toml` ended `SIGNOFF OPEN` because every failing item is on the pending list.
+is drawn yet. They were made by `.ci/run` on a clean clone, in which `signoff run signoff/bukrin.toml`
+ended `SIGNOFF OPEN` because every failing item is on the pending list. An earlier `make check`
+gave the same figures.
 The bench is named with each figure.
 Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot
 (1.98 V, 85 C).
@@ -81,23 +82,25 @@ parasitic, mostly the comparator's input pair and the wiring.
 
 ## CPU time
 
-A whole `make check` took 36 minutes on 8 cores (240 CPU minutes), against the 30 minutes we
-aim at. The command benches measure the CPU time of their own ngspice processes; for the plain
-decks the table gives the elapsed time in the same run, where eight jobs shared the cores.
+A whole `.ci/run` on a clean clone took 32 minutes on 8 cores (220 CPU minutes), against the
+30 minutes we aim at. The command benches measure the CPU time of their own ngspice processes;
+for the plain decks the table gives the elapsed time in the same run, where eight jobs shared
+the cores.
 
 | Bench | tt | ss_cold | Measure |
 |---|---|---|---|
-| accuracy, two halves of the sequence | 31.4 min | 31.9 min | CPU, `cpu_sequence_s` |
-| accuracy, mid-scale search and conversion | 6.7 min | 6.1 min | CPU, `cpu_search_s` |
-| dac_hold, 58 short runs | 28.4 min | | CPU, `cpu_s` |
-| transfer | 17.8 min | | elapsed |
-| settling | 2.5 min | 2.3 min | elapsed |
-| offset, one mismatch sample | 1.7 to 2.3 min | | elapsed |
-| logic_gates | 4.0 min | 4.0 min | elapsed |
-| odd_code | | 1.4 min | elapsed |
+| accuracy, two halves of the sequence | 28.4 min | 29.2 min | CPU, `cpu_sequence_s` |
+| accuracy, mid-scale search and conversion | 6.1 min | 5.5 min | CPU, `cpu_search_s` |
+| dac_hold, 58 short runs in four parallel searches | 28.4 min | | CPU, `cpu_s` |
+| transfer | 17.7 min | | elapsed |
+| settling | 2.9 min | 2.8 min | elapsed |
+| offset, one mismatch sample | 0.9 to 2.0 min | | elapsed |
+| logic_gates | 4.2 min | 4.2 min | elapsed |
+| odd_code | | 2.0 min | elapsed |
 | comparator_timing, noise, switch, dac_step | under 1.5 min each | | elapsed |
 
-The longest single ngspice run is a half of the accuracy sequence, about 16 CPU minutes.
+The longest single ngspice run is a half of the accuracy sequence, about 15 CPU minutes, and
+transfer is the longest plain deck.
 
 ## Ports
 
