@@ -4,11 +4,29 @@ LOGIC := build/logic/sar_logic.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists logic sim test check clean
+.PHONY: all netlists logic layouts sim test check clean
 
-all: netlists logic
+all: netlists logic layouts
+
+# LAYOUT
+# Each cell's Magic script draws it from the kit's device generators and
+# writes CELL.gds into the folder that it runs in.
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >$*.log 2>&1
+	test -s $@
+
+doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $(LYP) $@
 
 netlists: $(NETLISTS)
 
