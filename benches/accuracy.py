@@ -91,6 +91,7 @@ def main():
     low = [record.code for level, record in zip(levels, records) if record.complete and level < 0]
     spread, gain_error = conversions.spread_and_gain(high, low, LEVEL, -LEVEL, lsb)
     mismatches = sum(1 for record in complete if record.code != record.decided_code)
+    both = conversions.both_fired(records + mid, env.vdd)
     power = sum(part.power * part.periods for part in parts) / sum(part.periods for part in parts)
     periods = conversions.bit_periods(complete)
     margins = parts[0].margins + parts[1].margins
@@ -105,8 +106,12 @@ def main():
     print(f"power_uw = {power * 1e6:.3f}")
     print(f"mid_level_uv = {middle * 1e6:.2f}")
     print(f"mid_done = {mid_done}")
+    print(f"both_fired = {both}")
     if mid_done:
         print(f"mid_last_bit_ns = {mid[0].last_decision * 1e9:.3f}")
+        print(f"mid_code = {mid[0].code}")
+        print(f"mid_code_mismatches = {int(mid[0].code != mid[0].decided_code)}")
+        print(f"mid_losing_peak_v = {max(mid[0].losing_peaks):.4f}")
     if len(complete) == COUNT and mid_done:
         worst = max([record.last_decision for record in complete] + [mid[0].last_decision])
         print(f"last_bit_ns = {worst * 1e9:.3f}")

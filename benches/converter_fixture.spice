@@ -14,7 +14,8 @@ rinn vinn_src vinn 500
 * DIGITAL INPUTS
 xbuf_start start_src 0 0 vdd_bench vdd_bench start sky130_fd_sc_hd__buf_2
 xbuf_rst_n rst_n_src 0 0 vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
-vtest_en test_en_src 0 {vdd*test_en}
+* test_en_end is when TEST_EN is dropped, for mode changes during a conversion
+vtest_en test_en_src 0 pwl(0 {vdd*test_en} {test_en_end} {vdd*test_en} {test_en_end+1n} 0)
 xbuf_test_en test_en_src 0 0 vdd_bench vdd_bench test_en sky130_fd_sc_hd__buf_2
 vtc9 tc9_src 0 {vdd*tc9}
 vtc8 tc8_src 0 {vdd*tc8}

@@ -5,7 +5,7 @@
 .include $ROOT/benches/converter_fixture.spice
 
 * STIMULUS
-.param test_en=0 tc9=0 tc8=0 tc7=0 tc6=0 tc5=0 tc4=0 tc3=0 tc2=0 tc1=0 tc0=0
+.param test_en=0 test_en_end=1 tc9=0 tc8=0 tc7=0 tc6=0 tc5=0 tc4=0 tc3=0 tc2=0 tc1=0 tc0=0
 .param lsb={2*vref/1024} level={1.5*lsb}
 vinp vinp_src 0 {vcm+level/2}
 vinn vinn_src 0 {vcm-level/2}

@@ -6,7 +6,7 @@
 
 * STIMULUS
 * -0.98 V converted first, so the array starts the step from a real conversion's end state
-.param test_en=0 tc9=0 tc8=0 tc7=0 tc6=0 tc5=0 tc4=0 tc3=0 tc2=0 tc1=0 tc0=0
+.param test_en=0 test_en_end=1 tc9=0 tc8=0 tc7=0 tc6=0 tc5=0 tc4=0 tc3=0 tc2=0 tc1=0 tc0=0
 vinp vinp_src 0 pwl(0 {vcm-0.49} 270n {vcm-0.49} 271n {vcm+0.49})
 vinn vinn_src 0 pwl(0 {vcm+0.49} 270n {vcm+0.49} 271n {vcm-0.49})
 vstart start_src 0 pulse(0 {vdd} 20n 1n 1n 59n 250n)

@@ -6,7 +6,7 @@
 
 * STIMULUS
 * 0.125 V is exactly 64 LSB, so the half-LSB offset keeps every level off a transition
-.param test_en=0 tc9=0 tc8=0 tc7=0 tc6=0 tc5=0 tc4=0 tc3=0 tc2=0 tc1=0 tc0=0
+.param test_en=0 test_en_end=1 tc9=0 tc8=0 tc7=0 tc6=0 tc5=0 tc4=0 tc3=0 tc2=0 tc1=0 tc0=0
 .param lsb={2*vref/1024} first={-0.875+0.5*lsb} step=0.125
 vinp vinp_src 0 pwl(0 {vcm+first/2}
 + 270n {vcm+first/2} 271n {vcm+(first+1*step)/2}

@@ -16,6 +16,7 @@ class Conversion:
     decisions: list = field(default_factory=list)
     decision_times: list = field(default_factory=list)
     clkc_rises: list = field(default_factory=list)
+    losing_peaks: list = field(default_factory=list)
     done: float = None
     code: int = None
     test_out: int = None
@@ -66,24 +67,38 @@ def split(waves, vdd, read_code=True):
         later = [rise for rise in rises if rise > sample]
         end = later[0] if later else waves.time[-1]
         record = Conversion(track_start=earlier[-1], sample=sample, end=end)
+        ready_falls = waves.crossings("ready", half, "fall", sample, end)
+        previous_fall = sample
         for when in waves.crossings("ready", half, "rise", sample, end):
             record.decision_times.append(when)
-            record.decisions.append(int(waves.value_at("outp", when) > waves.value_at("outn", when)))
+            outp_won = waves.value_at("outp", when) > waves.value_at("outn", when)
+            record.decisions.append(int(outp_won))
+
+            # The loser's peak over the whole decision, from the last READY
+            # falling to this one's, shows whether both outputs fired.
+            fall = next((edge for edge in ready_falls if edge > when), min(end, waves.time[-1]))
+            loser = "outn" if outp_won else "outp"
+            record.losing_peaks.append(waves.peak(loser, previous_fall, fall))
+            previous_fall = fall
         if "clkc" in waves.signals:
             record.clkc_rises = waves.crossings("clkc", half, "rise", sample, end)
         done = waves.crossings("done", half, "rise", sample, end)
         if done:
+            # The results are read as DONE crosses VDD/2, since a user may latch
+            # them on that edge.
             record.done = done[0]
-            settle = min(end, waves.time[-1]) - 0.1e-9
-            if settle <= record.done:
-                raise WaveError(f"the run ends too soon after DONE at {record.done:g} s")
             if read_code:
-                bits = [int(waves.value_at(name, settle) > half) for name in CODE_SIGNALS]
+                bits = [int(waves.value_at(name, record.done) > half) for name in CODE_SIGNALS]
                 record.code = sum(bit << (BITS - 1 - index) for index, bit in enumerate(bits))
             if "test_out" in waves.signals:
-                record.test_out = int(waves.value_at("test_out", settle) > half)
+                record.test_out = int(waves.value_at("test_out", record.done) > half)
         records.append(record)
     return records
+
+
+def both_fired(records, vdd):
+    """Decisions in which the losing output also crossed VDD/2."""
+    return sum(1 for record in records for peak in record.losing_peaks if peak > vdd / 2)
 
 
 def spread_and_gain(codes_high, codes_low, level_high, level_low, lsb):

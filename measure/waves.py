@@ -104,6 +104,17 @@ class Waves:
             found.append(when)
         return found
 
+    def peak(self, name, start, stop):
+        """Largest value of a signal over [start, stop], its ends interpolated."""
+        if not stop > start:
+            raise WaveError("peak needs stop after start")
+        values = self[name]
+        time = self.time
+        first = bisect.bisect_right(time, start)
+        last = bisect.bisect_left(time, stop)
+        inner = values[first:last]
+        return max([self.value_at(name, start), self.value_at(name, stop)] + list(inner))
+
     def average(self, name, start, stop):
         """Mean of a signal over [start, stop], trapezoidal."""
         if not stop > start:

@@ -19,6 +19,9 @@ module sar_logic (
 );
 
     logic       clear_n;
+    logic       sampled;     // a sample edge since the last reset
+    logic       test_mode;
+    logic [9:0] test_code;
     logic [9:0] p, n;        // decision pairs, index 0 decides the MSB
     logic [9:0] decided;
     logic [9:0] armed;       // the decision before each bit is in
@@ -28,11 +31,25 @@ module sar_logic (
     logic       code_strobe;
     logic       test_strobe;
     logic       done_clock;
-    logic [8:0] mask;        // TEST_CODE has a bit set at or below m
+    logic [8:0] mask;        // the test code has a bit set at or below m
     logic       test_hold;
     logic [8:0] test_p, test_n;
 
     assign clear_n = RST_N & ~START;
+
+    // MODE REGISTER
+    // The test pins are taken at the sample edge, so a tester that changes
+    // them during a conversion cannot reach the loop, the DAC or the results.
+    always_ff @(negedge START or negedge RST_N)
+        if (!RST_N) begin
+            sampled   <= 1'b0;
+            test_mode <= 1'b0;
+            test_code <= '0;
+        end else begin
+            sampled   <= 1'b1;
+            test_mode <= TEST_EN;
+            test_code <= TEST_CODE;
+        end
 
     // DECISIONS
     assign decided = p | n;
@@ -47,21 +64,22 @@ module sar_logic (
         else          n <= n | (armed & ~p);
 
     // LOOP CONTROL
-    assign finished = TEST_EN ? decided[0] : decided[9];
+    assign finished = test_mode ? decided[0] : decided[9];
     assign FIRE     = ~finished;
     assign hold     = HOLD_P & HOLD_N;
 
     // RUN stays high after the last decision, so SETTLED and the strobe stay
     // high until START rises and the result registers see a full-width clock.
-    // FIRE alone stops the loop.
-    assign RUN = hold & clear_n;
+    // FIRE alone stops the loop. A reset released while START is low has
+    // sampled nothing, so RUN waits for the next sample edge.
+    assign RUN = hold & clear_n & sampled;
 
     // RESULT
     // Block the strobe while a comparator output is high. Finished rises a
     // clock-to-output delay after OUTP or OUTN, which may beat SETTLED falling.
     assign strobe      = SETTLED & finished & ~(OUTP | OUTN);
-    assign code_strobe = strobe & ~TEST_EN;
-    assign test_strobe = strobe & TEST_EN;
+    assign code_strobe = strobe & ~test_mode;
+    assign test_strobe = strobe & test_mode;
 
     // Clock DONE one gate after the CODE register, so that CODE is in place
     // when DONE rises.
@@ -84,18 +102,18 @@ module sar_logic (
     // DAC CONTROLS
     // In test mode the DAC stands as at the comparison of TEST_CODE against
     // the code below it.
-    assign test_hold = TEST_EN & hold;
+    assign test_hold = test_mode & hold & sampled;
 
     // The test decision lands in p[0] and n[0], so a multiplexer keeps it off
     // the MSB. The lower decisions stay clear in test mode and need none.
     for (genvar m = 0; m < 9; m++) begin : dac
-        assign mask[m]   = |TEST_CODE[m:0];
-        assign test_p[m] = test_hold & mask[m] &  TEST_CODE[m + 1];
-        assign test_n[m] = test_hold & mask[m] & ~TEST_CODE[m + 1];
+        assign mask[m]   = |test_code[m:0];
+        assign test_p[m] = test_hold & mask[m] &  test_code[m + 1];
+        assign test_n[m] = test_hold & mask[m] & ~test_code[m + 1];
 
         if (m == 8) begin : msb
-            assign DP[m] = TEST_EN ? test_p[m] : p[8 - m];
-            assign DN[m] = TEST_EN ? test_n[m] : n[8 - m];
+            assign DP[m] = test_mode ? test_p[m] : p[8 - m];
+            assign DN[m] = test_mode ? test_n[m] : n[8 - m];
         end else begin : lower
             assign DP[m] = test_p[m] | p[8 - m];
             assign DN[m] = test_n[m] | n[8 - m];

@@ -44,7 +44,7 @@ def conversion_waves(code, sample=60.5 * NS, bit=12 * NS, done_at=None, drop_don
         "done": digital([] if drop_done else [done_at], time),
     }
     for bit_index in range(10):
-        signals[f"code{bit_index}"] = digital([done_at] if (code >> bit_index) & 1 else [], time)
+        signals[f"code{bit_index}"] = digital([done_at - 0.3 * NS] if (code >> bit_index) & 1 else [], time)
     return Waves(time, signals)
 
 
@@ -85,15 +85,37 @@ def test_missing_done_is_incomplete():
 def test_code_read_differs_from_decisions():
     waves = conversion_waves(700)
     waves.signals["start"] = digital([1 * NS, 60.5 * NS], waves.time)
-    waves.signals["code0"] = digital([200 * NS], waves.time)
+    waves.signals["code0"] = digital([100 * NS], waves.time)
     [record] = conversions.split(waves, VDD)
     assert record.code == 701
     assert record.decided_code == 700
 
 
-def test_run_ending_at_done_fails():
-    waves = conversion_waves(5, done_at=249.95 * NS)
+def test_code_is_read_as_done_rises():
+    waves = conversion_waves(700, done_at=200 * NS)
     waves.signals["start"] = digital([1 * NS, 60.5 * NS], waves.time)
+    waves.signals["code0"] = digital([201 * NS], waves.time)
+    [record] = conversions.split(waves, VDD)
+    assert record.code == 700
+    assert record.decided_code == 700
+    waves.signals["code0"] = digital([199.5 * NS], waves.time)
+    [record] = conversions.split(waves, VDD)
+    assert record.code == 701
+
+
+def test_late_code_bit_is_a_mismatch():
+    waves = conversion_waves(513, done_at=200 * NS)
+    waves.signals["start"] = digital([1 * NS, 60.5 * NS], waves.time)
+    waves.signals["code0"] = digital([200.5 * NS], waves.time)
+    [record] = conversions.split(waves, VDD)
+    assert record.code == 512
+    assert record.code != record.decided_code
+
+
+def test_missing_code_signal_fails():
+    waves = conversion_waves(513)
+    waves.signals["start"] = digital([1 * NS, 60.5 * NS], waves.time)
+    del waves.signals["code4"]
     with pytest.raises(WaveError):
         conversions.split(waves, VDD)
 
@@ -193,3 +215,25 @@ def test_deciding_index_rejects_codes_out_of_range():
         conversions.deciding_index(1024)
     with pytest.raises(ValueError):
         conversions.deciding_index(-1)
+
+
+def test_losing_output_peak_is_kept_for_each_decision():
+    waves = conversion_waves(513)
+    waves.signals["start"] = digital([1 * NS, 60.5 * NS], waves.time)
+    [record] = conversions.split(waves, VDD)
+    assert len(record.losing_peaks) == 10
+    assert max(record.losing_peaks) == pytest.approx(0.0)
+    assert conversions.both_fired([record], VDD) == 0
+
+
+def test_both_outputs_firing_is_counted():
+    waves = conversion_waves(513)
+    waves.signals["start"] = digital([1 * NS, 60.5 * NS], waves.time)
+    # second decision (OUTN wins at 77.5 ns): OUTP pulses inside the same READY pulse
+    waves.signals["outp"] = [max(a, b) for a, b in
+                             zip(waves["outp"], digital([77.6 * NS, 77.9 * NS], waves.time))]
+    [record] = conversions.split(waves, VDD)
+    assert record.decisions[1] == 0
+    assert record.losing_peaks[1] == pytest.approx(VDD)
+    assert conversions.both_fired([record], VDD) == 1
+    assert conversions.both_fired([record, record], VDD) == 2

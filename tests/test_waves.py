@@ -63,3 +63,12 @@ def test_missing_signal_fails():
 def test_bad_files_fail(name):
     with pytest.raises(WaveError):
         Waves.read(CASES / name)
+
+
+def test_peak_finds_the_largest_inside_the_window():
+    waves = Waves([0.0, 1.0, 2.0, 3.0, 4.0], {"a": [0.0, 5.0, 1.0, 7.0, 0.0]})
+    assert waves.peak("a", 0.0, 2.0) == 5.0
+    assert waves.peak("a", 1.5, 4.0) == 7.0
+    assert waves.peak("a", 0.0, 0.5) == 2.5
+    with pytest.raises(WaveError):
+        waves.peak("a", 2.0, 1.0)

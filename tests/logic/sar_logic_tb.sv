@@ -183,6 +183,42 @@ module sar_logic_tb;
         expect_known($sformatf("test %0d", code));
     endtask
 
+    task automatic wait_done(input string what);
+        fork
+            wait (DONE);
+            #(PERIOD - TRACK - SWITCH);
+        join_any
+        disable fork;
+        expect_true(DONE, $sformatf("%s: DONE", what));
+    endtask
+
+    // The mode pins change 20 ns after DONE, with START still low. Nothing of
+    // the finished conversion may move, and the comparator fires no more.
+    task automatic mode_change_after_done(input real input_level, input logic test_enable,
+                                          input logic [9:0] test_code);
+        real sample_time;
+        logic [9:0] code_done;
+        logic test_out_done;
+        int fired_done;
+        string what = test_enable ? "TEST_EN falling after a test DONE"
+                                  : "TEST_EN rising after a normal DONE";
+        period(input_level, 0.0, test_enable, test_code);
+        sample_time = $realtime;
+        wait_done(what);
+        #20;
+        code_done = CODE;
+        test_out_done = TEST_OUT;
+        fired_done = fired;
+        TEST_EN = ~test_enable;
+        TEST_CODE = ~test_code;
+        #(PERIOD - TRACK - ($realtime - sample_time));
+        expect_true(fired == fired_done && fired == (test_enable ? 1 : 10),
+                    $sformatf("%s: %0d comparisons", what, fired));
+        expect_true(CODE == code_done && TEST_OUT == test_out_done && DONE,
+                    $sformatf("%s: CODE %0d, TEST_OUT %b, DONE %b moved", what, CODE, TEST_OUT, DONE));
+        expect_known(what);
+    endtask
+
     // SEQUENCE
     initial begin
         // Reset with the flip-flops still unknown
@@ -218,6 +254,28 @@ module sar_logic_tb;
         hold_test(0, -0.5);
 
         convert(513);
+
+        // Mode changes during a conversion
+        mode_change_after_done(256.5, 1'b1, 10'd768);
+        expect_true(TEST_OUT, "test 768 above its transition");
+        mode_change_after_done(-200.5, 1'b0, 10'd0);
+        expect_true(CODE == 10'd311, $sformatf("CODE %0d after converting 311", CODE));
+        convert(513);
+
+        // Reset released with START low: no sample, so no conversion
+        START = 1'b1;
+        #(TRACK);
+        START = 1'b0;
+        #5;
+        RST_N = 1'b0;
+        #5;
+        RST_N = 1'b1;
+        fired = 0;
+        #200;
+        expect_true(!DONE && !RUN && fired == 0,
+                    $sformatf("reset released with START low: DONE %b, RUN %b, %0d comparisons", DONE, RUN, fired));
+        expect_known("reset released with START low");
+        convert(700);
 
         // Reset in the middle of a conversion
         period(100.0 - 511.5, 30.0);
