@@ -1,0 +1,49 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import results_table  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def rows_by_name():
+    rows = results_table.load_rows(CASES / "results.toml")
+    text = results_table.table(rows, results_table.load_values(CASES / "values.csv"))
+    return {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+            for line in text.splitlines()[2:]}
+
+
+def test_values_land_in_their_corner_columns():
+    table = rows_by_name()
+    assert table["gain_error"] == ["≤ 3 %", "1.67", "", "", "2.11", "schematic"]
+
+
+def test_worst_sample_follows_the_limit_side():
+    table = rows_by_name()
+    assert table["offset"][1] == "6.25"
+    assert table["offset"][-1] == "extracted"
+    assert table["completed"][1:3] == ["32", "31"]
+    assert results_table.worst({"min": 1}, [(3.0, ""), (2.0, "")]) == 2.0
+    assert results_table.worst({"min": 1}, [(2.0, ""), (3.0, "")]) == 2.0
+    assert results_table.worst({"max": 1}, [(2.0, ""), (3.0, "")]) == 3.0
+    assert results_table.worst({"max": 1}, [(3.0, ""), (2.0, "")]) == 3.0
+
+
+def test_garbled_or_missing_values_fail():
+    with pytest.raises(results_table.TableError):
+        results_table.load_values(CASES / "values_garbled.csv")
+    with pytest.raises(results_table.TableError):
+        results_table.load_values(CASES / "no_such_file.csv")
+    with pytest.raises(results_table.TableError):
+        results_table.load_values(CASES / "empty.txt")
+
+
+def test_readme_without_markers_fails():
+    with pytest.raises(results_table.TableError):
+        results_table.replace_block("no table here", "| a |")
+    text = f"before\n{results_table.BEGIN}\nold\n{results_table.END}\nafter"
+    assert "new" in results_table.replace_block(text, "new")
+    assert "old" not in results_table.replace_block(text, "new")
