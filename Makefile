@@ -45,7 +45,7 @@ $(LOGIC): build/logic/sar_logic.v scripts/logic_netlist.tcl
 
 # SIMULATION AND CHECKS
 sim: all
-	signoff sim signoff/bukrin.toml accuracy --corner tt
+	signoff sim signoff/bukrin.toml levels --corner tt
 
 test: all logic-test
 	$(PYTHON) -m pytest -q tests
