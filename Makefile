@@ -7,7 +7,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists logic layouts sim test check clean
+.PHONY: all netlists logic layouts sim test check clean crossings
 
 all: netlists logic layouts
 
@@ -70,3 +70,17 @@ logic-test: rtl/sar_logic.sv tests/logic/sar_logic_tb.sv
 comparator-sim: build/xschem/comparator.spice build/xschem/ready_detector.spice
 	signoff sim signoff/bukrin.toml comparator_timing noise --corner tt,ss_cold,ss_hot,ff_hot -j 2
 	signoff sim signoff/bukrin.toml offset --corner tt --samples 30 -j 2
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the ranges, outside CI. The
+# logs go to build/crossings and their figures to doc/crossings.rst.
+CROSSING_CORNERS := ss_cold,fast_hot_low,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := switch dac_step dac_weights comparator_timing noise logic_gates odd_code
+
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/bukrin.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+	        > build/crossings/$$bench.log 2>&1 || echo "crossings: $$bench failed" >> build/crossings/failed; \
+	done
+	cat build/crossings/*.log

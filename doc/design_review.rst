@@ -3,9 +3,10 @@ Design review
 
 The plan went through a design review before design work, on the requirements, the locked
 limits and the plan alone. Its cases were worked by hand, with no simulation. A second review
-of the plan added two cases (S1 and S2 below). Each case that held is listed here with the
-change it caused and the run that now covers it. Benches are
-named as in ``signoff/bukrin.toml`` and figures as ``bench.figure``.
+of the plan added two cases (S1 and S2 below), and a review of the first circuit, worked from
+its netlists, logic and benches, added R10 to R15. Each case that held is listed here with the
+change it caused and the run that now covers it. Benches are named as in
+``signoff/bukrin.toml`` and figures as ``bench.figure``.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +102,47 @@ named as in ``signoff/bukrin.toml`` and figures as ``bench.figure``.
        decision goes to TEST_OUT.
      - ``dac_hold`` fails unless each test-mode step shows exactly one firing and one DONE;
        the Icarus bench counts firings in test mode.
+   * - R10
+     - TEST_EN and TEST_CODE acted on a conversion under way. Dropping TEST_EN 20 ns after a
+       test DONE restarted the loop, which fired nine more times and loaded a new CODE with
+       DONE already high.
+     - Serious
+     - TEST_EN and TEST_CODE are registered at the sample edge (START falling), and the loop
+       stop, the DAC load, the bit-8 multiplexer and the result strobes read the register.
+     - The Icarus bench drops TEST_EN 20 ns after a test DONE and raises it 20 ns after a
+       normal DONE, expecting one or ten firings and CODE, TEST_OUT and DONE unchanged; the
+       earlier RTL fails all three. ``mode_change`` converts one test period at tt with
+       TEST_EN dropped after DONE, project rows ``mode_change_firings`` (exactly 1) and
+       ``mode_change_done``; the earlier logic gave 10 firings there.
+   * - R11
+     - The near-mid-scale conversion's code was never checked, so both outputs of one
+       decision firing would have passed every row.
+     - Serious
+     - No change to the comparator while no decision shows both outputs crossing VDD/2.
+     - ``accuracy`` prints ``mid_code`` (project row, 511 or 512), ``mid_code_mismatches``
+       (0), ``mid_losing_peak_v`` and ``both_fired``, the count of decisions of the whole
+       bench in which the losing output crossed VDD/2 (project row, 0), at every corner.
+   * - R12
+     - Estimated wire capacitors inside the leaf schematics would fail LVS.
+     - Serious
+     - The drawn cells' schematics carry no wire capacitors; their extraction gives the
+       wiring. The top level keeps its estimates for the routes between blocks.
+     - LVS of each drawn cell in its own configuration of kind analog.
+   * - R13
+     - Releasing RST_N while START is low started a conversion of never-sampled top plates.
+     - Moderate
+     - RUN needs a START falling edge since the last reset.
+     - The Icarus bench holds START low for 200 ns after the reset is released and expects no
+       DONE, no RUN and no firing; the earlier RTL fails it.
+   * - R14
+     - The README's figures predated the last change to the cells.
+     - Moderate
+     - The README's results table is written by ``scripts/results_table.py`` from the values
+       that signoff judged, and names the run.
+     - The final ``.ci/run`` of the commit that carries the table; ``tests/test_results_table.py``.
+   * - R15
+     - Nothing checked that CODE had settled when DONE rises.
+     - Moderate
+     - The benches read CODE and TEST_OUT as DONE crosses VDD/2.
+     - ``accuracy.code_mismatches`` and ``mid_code_mismatches`` at every corner, and
+       ``dac_hold`` through TEST_OUT.

@@ -111,13 +111,15 @@ transfer is the longest plain deck.
 | VINP, VINN | analog input | ±1.0 V differential around 0.9 V |
 | START | input | 4.0 MHz, high for 60 ns to track; the falling edge samples |
 | RST_N | input | asynchronous reset, active low |
-| TEST_EN | input | DAC-hold test mode |
-| TEST_CODE[9:0] | input | in test mode, the code whose lower transition the comparator is held against |
+| TEST_EN | input | DAC-hold test mode, taken at START falling |
+| TEST_CODE[9:0] | input | in test mode, the code whose lower transition the comparator is held against, taken at START falling |
 | CODE[9:0] | output | offset binary, 512 at 0 V, held until the next conversion ends |
 | DONE | output | rises when CODE is loaded, falls when START rises |
 | TEST_OUT | output | in test mode, 1 when the held input lies above the transition of TEST_CODE |
 
-In test mode each START pulse samples the input as usual. When both switches are off the DAC
+TEST_EN and TEST_CODE are registered at the sample edge, so they may change at any other time
+without disturbing the conversion under way. After RST_N is released the converter waits for a
+START falling edge before it converts. In test mode each START pulse samples the input as usual. When both switches are off the DAC
 is loaded as it would stand at the comparison that decides TEST_CODE against the code below
 it, the comparator fires once a settling delay later, and that decision goes to TEST_OUT.
 
@@ -142,7 +144,8 @@ figure; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem cells and synthesises the logic to kit-cell SPICE in `build/` |
-| `make sim` | runs the whole converter at tt and prints its codes and figures (about half an hour) |
+| `make sim` | converts eight levels from -1.1 V to +1.1 V at tt and prints each code beside its ideal code (about two minutes on 8 cores) |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `make check` | the project's test command: unit tests, the Icarus logic bench, then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs what the check needs and runs `make check`.
