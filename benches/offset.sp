@@ -69,9 +69,10 @@ set low = -0.032
 set high = 0.032
 
 * BISECTION
-* Eleven runs halve the 64 mV bracket to 0.031 mV. Each run judges the second decision after
-* RUN rises, which follows a normal reset and a full TD like any bit of a conversion.
-repeat 11
+* Eight runs halve the 64 mV bracket to 0.25 mV, a fiftieth of the limit. Each run judges the
+* second decision after RUN rises, which follows a normal reset and a full TD like any bit of a
+* conversion.
+repeat 8
   let middle = ($low + $high) / 2
   set trial = "$&middle"
   alterparam input_difference = $trial

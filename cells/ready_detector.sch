@@ -379,23 +379,3 @@ C {devices/lab_pin.sym} 1380 530 0 0 {name=l91 sig_type=std_logic lab=fire_n}
 C {devices/lab_pin.sym} 1420 560 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 530 0 1 {name=l93 sig_type=std_logic lab=VSS}
 T {minimum, FIRE falls outside a decision} 1490 520 0 0 0.2 0.2 {}
-T {ESTIMATED WIRING} 2400 -820 0 0 0.4 0.4 {}
-T {estimated route capacitance to VSS, to be replaced by the extracted layout} 2400 -780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 -680 0 0 {name=CW0 value=1f}
-C {devices/lab_pin.sym} 2400 -710 0 0 {name=lw0p sig_type=std_logic lab=ready_n}
-C {devices/lab_pin.sym} 2400 -650 0 0 {name=lw0m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2520 -680 0 0 {name=CW1 value=1f}
-C {devices/lab_pin.sym} 2520 -710 0 0 {name=lw1p sig_type=std_logic lab=holdoff}
-C {devices/lab_pin.sym} 2520 -650 0 0 {name=lw1m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2640 -680 0 0 {name=CW2 value=1f}
-C {devices/lab_pin.sym} 2640 -710 0 0 {name=lw2p sig_type=std_logic lab=charge}
-C {devices/lab_pin.sym} 2640 -650 0 0 {name=lw2m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2760 -680 0 0 {name=CW3 value=1f}
-C {devices/lab_pin.sym} 2760 -710 0 0 {name=lw3p sig_type=std_logic lab=ramp}
-C {devices/lab_pin.sym} 2760 -650 0 0 {name=lw3m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2880 -680 0 0 {name=CW4 value=1f}
-C {devices/lab_pin.sym} 2880 -710 0 0 {name=lw4p sig_type=std_logic lab=stretched}
-C {devices/lab_pin.sym} 2880 -650 0 0 {name=lw4m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3000 -680 0 0 {name=CW5 value=1f}
-C {devices/lab_pin.sym} 3000 -710 0 0 {name=lw5p sig_type=std_logic lab=fire_n}
-C {devices/lab_pin.sym} 3000 -650 0 0 {name=lw5m sig_type=std_logic lab=VSS}
