@@ -66,3 +66,18 @@ Converter simulation
 * **Runs too slow for CI.** A 20 ps largest step cost about 90 s of CPU for 210 ns. KLU, device
   bypass and a 2 ns largest step bring a conversion to about 40 s, and the time steps follow
   the circuit through trtol.
+
+Layout
+------
+
+* **Ready detector TD at 6.74 ns at ss_cold on the first extraction**, over the 6.6 ns budget.
+  R1 was ten separate 20 um segments, each joint adding head capacitance and about 0.96 kOhm
+  of head resistance, and the ramp node carried 4.8 fF of wiring. R1 is now one snake with two
+  heads and the ramp feed sits over them, with C1 beside; TD extracted is 6.10 ns.
+* **R1 extracted short.** Magic counts the snake's bends as shorter than drawn, so 12.5 um rows
+  gave 197.8 um, outside LVS's 1 %. Rows of 12.64 um give 200.0 um.
+* **MIM spacing in the ready detector** (KLayout capm.2b_a, Magic capm.11). The ramp's metal3
+  ran 0.55 um under C1. The top plate is now reached through a metal4 arm with its via3 1.3 um
+  clear of the plate.
+* **Devices placed on top of one another.** A `box x y` with two coordinates before each
+  generator call left every device at the origin. Each placement now gives all four.
