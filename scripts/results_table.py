@@ -95,13 +95,14 @@ def replace_block(text, block):
 
 
 def main(argv):
-    if len(argv) != 5:
-        raise TableError("usage: results_table.py CONFIG VALUES_CSV RUN_NAME README")
-    config, values_csv, run_name, readme = argv[1:]
-    block = (f"Written by `scripts/results_table.py` from the values that signoff judged in {run_name}.\n\n"
-             + table(load_rows(config), load_values(values_csv)))
+    if len(argv) < 5 or len(argv) % 2 == 0:
+        raise TableError("usage: results_table.py README RUN_NAME CONFIG VALUES_CSV [CONFIG VALUES_CSV ...]")
+    readme, run_name = argv[1:3]
+    parts = [f"Written by `scripts/results_table.py` from the values that signoff judged in {run_name}."]
+    for config, values_csv in zip(argv[3::2], argv[4::2]):
+        parts.append(f"`{config}`\n\n" + table(load_rows(config), load_values(values_csv)))
     path = Path(readme)
-    path.write_text(replace_block(path.read_text(), block))
+    path.write_text(replace_block(path.read_text(), "\n\n".join(parts)))
 
 
 if __name__ == "__main__":
