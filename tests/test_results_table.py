@@ -51,11 +51,11 @@ def test_readme_without_markers_fails():
 
 def test_main_writes_one_table_per_configuration(tmp_path):
     readme = tmp_path / "README.md"
-    readme.write_text(f"intro\n{results_table.BEGIN}\nold\n{results_table.END}\nend\n")
+    readme.write_text(f"intro\n{results_table.BEGIN}\nSTALE TABLE\n{results_table.END}\nend\n")
     config, values = str(CASES / "results.toml"), str(CASES / "values.csv")
     results_table.main(["results_table.py", str(readme), "a test run", config, values, config, values])
     text = readme.read_text()
     assert text.count("| gain_error |") == 2
-    assert "a test run" in text and "old" not in text
+    assert "a test run" in text and "STALE TABLE" not in text
     with pytest.raises(results_table.TableError):
         results_table.main(["results_table.py", str(readme), "a test run", config])
