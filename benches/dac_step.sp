@@ -9,9 +9,10 @@ vrefn_source vrefn_src 0 0
 rrefn vrefn_src vrefn 10
 
 * CONTROLS
-* A8 rises at 2 ns and B8 at 12 ns, each through a logic-sized buffer
-va8 a8_src 0 pulse(0 {vdd} 2n 1n 1n 40n 80n)
-vb8 b8_src 0 pulse(0 {vdd} 12n 1n 1n 40n 80n)
+* A8 rises at 2 ns and B8 at 12 ns, each through a logic-sized buffer. The run goes on to
+* 50 ns so that a slow half is still measured.
+va8 a8_src 0 pulse(0 {vdd} 2n 1n 1n 60n 120n)
+vb8 b8_src 0 pulse(0 {vdd} 12n 1n 1n 60n 120n)
 xbuf_a a8_src 0 0 vdd vdd a8 sky130_fd_sc_hd__buf_2
 xbuf_b b8_src 0 0 vdd vdd b8 sky130_fd_sc_hd__buf_2
 
@@ -24,7 +25,7 @@ vcm_source vcm_node 0 {vcm}
 .ic v(top)={vcm}
 
 .control
-tran 5p 22n
+tran 5p 50n
 meas tran t_edge_a when v(a8)=0.9 rise=1
 meas tran t_settle_a when v(xdut.ba8)=0.002 fall=last from=2n to=11.5n
 meas tran t_edge_b when v(b8)=0.9 rise=1

@@ -296,23 +296,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 650 0 0 {name=CH model=cap_mim_m3_1 W=2 L
 C {devices/lab_pin.sym} 1800 620 2 0 {name=l67 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1800 680 2 0 {name=l68 sig_type=std_logic lab=VSS}
 T {MIM 2 x 2, about 9 fF: holds HOLD low while P falls and sets part of the HOLD margin} 1860 605 0 0 0.2 0.2 {}
-T {ESTIMATED WIRING} 2600 -820 0 0 0.4 0.4 {}
-T {estimated route capacitance to VSS, to be replaced by the extracted layout} 2600 -780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 -680 0 0 {name=CW0 value=3f}
-C {devices/lab_pin.sym} 2600 -710 0 0 {name=lw0p sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 2600 -650 0 0 {name=lw0m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2720 -680 0 0 {name=CW1 value=2f}
-C {devices/lab_pin.sym} 2720 -710 0 0 {name=lw1p sig_type=std_logic lab=BST}
-C {devices/lab_pin.sym} 2720 -650 0 0 {name=lw1m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2840 -680 0 0 {name=CW2 value=2f}
-C {devices/lab_pin.sym} 2840 -710 0 0 {name=lw2p sig_type=std_logic lab=BOT}
-C {devices/lab_pin.sym} 2840 -650 0 0 {name=lw2m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2960 -680 0 0 {name=CW3 value=1f}
-C {devices/lab_pin.sym} 2960 -710 0 0 {name=lw3p sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 2960 -650 0 0 {name=lw3m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3080 -680 0 0 {name=CW4 value=1f}
-C {devices/lab_pin.sym} 3080 -710 0 0 {name=lw4p sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} 3080 -650 0 0 {name=lw4m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3200 -680 0 0 {name=CW5 value=1f}
-C {devices/lab_pin.sym} 3200 -710 0 0 {name=lw5p sig_type=std_logic lab=TRACKB}
-C {devices/lab_pin.sym} 3200 -650 0 0 {name=lw5m sig_type=std_logic lab=VSS}

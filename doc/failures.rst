@@ -81,3 +81,25 @@ Layout
   clear of the plate.
 * **Devices placed on top of one another.** A `box x y` with two coordinates before each
   generator call left every device at the origin. Each placement now gives all four.
+* **Sample switch on-resistance 214 ohm at ss_hot on the first extraction** (row 200 ohm,
+  schematic 154 ohm). About 8 fF of wiring on the boosted gate and 4 fF from BST to VSS
+  shared the bootstrap charge; each fF on the gate cost about 6 ohm. The switch gate is now
+  contacted at its middle on the gate track, neighbouring tracks keep away from it, and the
+  bootstrap capacitor sits off that track. Extracted on-resistance is 174 ohm at ss_hot.
+* **Hold droop of 0.21 LSB at ss_hot and 0.31 LSB at ff_hot** (row 0.1 LSB). The interleaved
+  four-finger switch, with metal1 on every contact row, coupled VIN to TOP by 2.37 fF, so the
+  input steps in hold leaked into the sample. The switch is now one 12 um finger in two 6 um
+  halves with its contact rows on local interconnect, fanned out to separate straps under a
+  VSS screen. Coupling is 0.49 fF and droop 0.065 LSB.
+* **Two generated devices with one cell name.** Magic named two differently-ringed pfets
+  alike, so one was drawn as the other. Shared ring lines now take their contacts from one
+  side only, which gives distinct names and also cleared licon.2 spacing on those lines.
+
+Planted faults
+--------------
+
+* **Bootstrap capacitor fault no longer reached the simulation.** The first planted circuit
+  fault shrank the bootstrap capacitor in the switch's schematic, but the converter now
+  simulates the switch from its layout. The circuit fault now narrows a DAC pull-up in the
+  cdac schematic and is caught by ``dac_step``, whose run was lengthened to 50 ns so that a
+  slow half is still measured (19.97 ns at ss_cold against the 3 ns row).
