@@ -70,8 +70,8 @@ def worst(row, found):
 
 
 def table(rows, values):
-    lines = ["| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         cells = []
         netlists = set()
@@ -83,7 +83,8 @@ def table(rows, values):
             else:
                 cells.append("")
         source = ", ".join(sorted(netlists)) if netlists else "not run"
-        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")
+        lines.append(f"| {row['name']} | `{row['figure']}` | {limit_text(row)} | "
+                     + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines)
 
 

@@ -18,14 +18,14 @@ def rows_by_name():
 
 def test_values_land_in_their_corner_columns():
     table = rows_by_name()
-    assert table["gain_error"] == ["≤ 3 %", "1.67", "", "", "2.11", "schematic"]
+    assert table["gain_error"] == ["`accuracy.gain_error_pct`", "≤ 3 %", "1.67", "", "", "2.11", "schematic"]
 
 
 def test_worst_sample_follows_the_limit_side():
     table = rows_by_name()
-    assert table["offset"][1] == "6.25"
+    assert table["offset"][2] == "6.25"
     assert table["offset"][-1] == "extracted"
-    assert table["completed"][1:3] == ["32", "31"]
+    assert table["completed"][2:4] == ["32", "31"]
     assert results_table.worst({"min": 1}, [(3.0, ""), (2.0, "")]) == 2.0
     assert results_table.worst({"min": 1}, [(2.0, ""), (3.0, "")]) == 2.0
     assert results_table.worst({"max": 1}, [(2.0, ""), (3.0, "")]) == 3.0
