@@ -352,20 +352,3 @@ C {devices/lab_pin.sym} 2080 -170 0 0 {name=l82 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 2120 -140 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 -170 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {matched to M18} 2190 -180 0 0 0.2 0.2 {}
-T {ESTIMATED WIRING} 2400 -820 0 0 0.4 0.4 {}
-T {estimated route capacitance to VSS, to be replaced by the extracted layout} 2400 -780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 -680 0 0 {name=CW0 value=2f}
-C {devices/lab_pin.sym} 2400 -710 0 0 {name=lw0p sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 2400 -650 0 0 {name=lw0m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2520 -680 0 0 {name=CW1 value=2f}
-C {devices/lab_pin.sym} 2520 -710 0 0 {name=lw1p sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 2520 -650 0 0 {name=lw1m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2640 -680 0 0 {name=CW2 value=2f}
-C {devices/lab_pin.sym} 2640 -710 0 0 {name=lw2p sig_type=std_logic lab=latch_p}
-C {devices/lab_pin.sym} 2640 -650 0 0 {name=lw2m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2760 -680 0 0 {name=CW3 value=2f}
-C {devices/lab_pin.sym} 2760 -710 0 0 {name=lw3p sig_type=std_logic lab=latch_n}
-C {devices/lab_pin.sym} 2760 -650 0 0 {name=lw3m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2880 -680 0 0 {name=CW4 value=2f}
-C {devices/lab_pin.sym} 2880 -710 0 0 {name=lw4p sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 2880 -650 0 0 {name=lw4m sig_type=std_logic lab=VSS}
