@@ -103,3 +103,20 @@ Planted faults
   simulates the switch from its layout. The circuit fault now narrows a DAC pull-up in the
   cdac schematic and is caught by ``dac_step``, whose run was lengthened to 50 ns so that a
   slow half is still measured (19.97 ns at ss_cold against the 3 ns row).
+
+Comparator layout
+-----------------
+
+* **Clock coupled to one latch node only.** The first extraction gave CLK to latch_n 1.12 fF
+  against 0.45 fF to latch_p, since the clock line ran beside latch_n alone. A second clock line
+  below the latch lines evens it to 1.05 and 1.07 fF.
+* **Drain to tail coupling of 5.3 fF a side.** Each drain strip faced the tail strips of its
+  neighbours. Fingers now face like strips (drain to drain of the same input, source to source),
+  with a centre dummy, and the tail switch moved out of the row, which gives 3.6 fF.
+* **Drain_p and drain_n unequal to VSS** (2.6 fF against 1.4 fF) with the finger orientation of
+  the left half repeated on the right. The rule is mirrored on the right half.
+* **Decision 0.6 ns slower extracted.** About 7 fF on each latch node and 10 fF on each drain
+  node, part of it inside the generated devices, put the decision at 1 mV at 3.69 ns at ss_hot
+  in the converter, inside the 4 ns budget with 0.3 ns to spare.
+* **Metal notches and via spacing** (met2.2, met3.2, via2). Pads stuck out of 0.3 um tracks;
+  the tracks are now 0.4 um and only via1 sits on the latch strips.
