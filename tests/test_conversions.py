@@ -82,32 +82,30 @@ def test_missing_done_is_incomplete():
     assert record.code is None
 
 
-def test_code_read_differs_from_decisions():
-    waves = conversion_waves(700)
+def converted(code, code0_edge, **options):
+    """The one record of a conversion of code whose CODE[0] toggles at code0_edge."""
+    waves = conversion_waves(code, **options)
     waves.signals["start"] = digital([1 * NS, 60.5 * NS], waves.time)
-    waves.signals["code0"] = digital([100 * NS], waves.time)
+    waves.signals["code0"] = digital([code0_edge], waves.time)
     [record] = conversions.split(waves, VDD)
+    return record
+
+
+def test_code_read_differs_from_decisions():
+    record = converted(700, 100 * NS)
     assert record.code == 701
     assert record.decided_code == 700
 
 
 def test_code_is_read_as_done_rises():
-    waves = conversion_waves(700, done_at=200 * NS)
-    waves.signals["start"] = digital([1 * NS, 60.5 * NS], waves.time)
-    waves.signals["code0"] = digital([201 * NS], waves.time)
-    [record] = conversions.split(waves, VDD)
+    record = converted(700, 201 * NS, done_at=200 * NS)
     assert record.code == 700
     assert record.decided_code == 700
-    waves.signals["code0"] = digital([199.5 * NS], waves.time)
-    [record] = conversions.split(waves, VDD)
-    assert record.code == 701
+    assert converted(700, 199.5 * NS, done_at=200 * NS).code == 701
 
 
 def test_late_code_bit_is_a_mismatch():
-    waves = conversion_waves(513, done_at=200 * NS)
-    waves.signals["start"] = digital([1 * NS, 60.5 * NS], waves.time)
-    waves.signals["code0"] = digital([200.5 * NS], waves.time)
-    [record] = conversions.split(waves, VDD)
+    record = converted(513, 200.5 * NS, done_at=200 * NS)
     assert record.code == 512
     assert record.code != record.decided_code
 
