@@ -120,3 +120,15 @@ Comparator layout
   in the converter, inside the 4 ns budget with 0.3 ns to spare.
 * **Metal notches and via spacing** (met2.2, met3.2, via2). Pads stuck out of 0.3 um tracks;
   the tracks are now 0.4 um and only via1 sits on the latch strips.
+
+Open
+----
+
+* **Switch offset with the drawn switches.** The sampling switches' held difference with both
+  inputs at the common mode reached 1.66 mV in 4 of 30 mismatch samples, against 0.24 mV with
+  the switch schematic in the same bench. The cause is not isolated yet; the row stands in
+  ``signoff/pending``.
+* **First conversion after reset with the kit's flip-flops extracted.** With dfrtp_1, inv_1 and
+  buf_2 taken from the kit's layouts, the first conversion after reset loaded no CODE in
+  ``transfer`` at tt and in ``logic_gates`` at ss_cold. The cause is not isolated yet; the kit
+  cells stay SPICE and the case stands in ``signoff/pending``.

@@ -38,22 +38,107 @@ The comparator, the ready detector and the sampling switches are drawn in Magic 
 every converter bench simulates their extracted netlists, capacitance only. The DAC and the
 logic are simulated from their schematic and synthesised netlists, and the top level carries
 estimated wire loads for the routes between blocks. In the tables, `layout` marks a figure whose
-run used the extracted cells. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot
+run had every cell extracted, as in the drawn cells' own configurations. The converter's rows
+read `schematic` because the DAC, the logic and the kit cells that load the comparator are
+simulated from their netlists, while the comparator, the ready detector and the switches in the
+same runs, offset and last_bit among them, are extracted. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot
 (1.62 V, 85 C) and ff_hot (1.98 V, 85 C); a blank cell is a corner where the row is not bound.
 Rows with samples give the worst of their 30 fixed-seed mismatch samples. The noise row is an
 estimate from .noise, as ngspice has no periodic noise analysis.
 
 <!-- results table: begin -->
+Written by `scripts/results_table.py` from the values that signoff judged in the whole `.ci/run` of commit 912bdb7 on a clean clone with an empty HOME (53 minutes on 8 cores).
+
+`signoff/bukrin.toml`
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
+|---|---|---|---|---|---|---|---|
+| accuracy_spread | `accuracy.spread_lsb` | ≤ 1 LSB | 0 | 1 | 0 | 0 | schematic |
+| gain_error | `accuracy.gain_error_pct` | ≤ 3 % | 2.105 | 1.78 | 1.671 | 2.539 | schematic |
+| completed | `accuracy.completed` | ≥ 32 conversions | 32 | 32 | 32 | 32 | schematic |
+| settling | `settling.error_mv` | ≤ 0.98 mV | 0.0083 | 0.0093 | 0.0106 | 0.0015 | schematic |
+| last_bit | `accuracy.last_bit_ns` | ≤ 170 ns |  | 122.1 | 112.9 |  | schematic |
+| offset | `offset.offset_mv` | ≤ 12 mV | 3.875 |  |  |  | schematic |
+| dac_hold | `dac_hold.max_diff_lsb` | ≤ 1 LSB | 0 |  |  |  | schematic |
+| power | `accuracy.power_uw` | ≤ 160 uW | 79.97 |  |  |  | schematic |
+| transfer | `transfer.inl_lsb` | ≤ 2 LSB | 0.8571 |  |  |  | schematic |
+| comparator_noise | `noise.vn_mv` | ≤ 0.5 mV rms, stretch | 0.2561 | 0.2922 | 0.2746 | 0.3096 | schematic |
+| sndr | `model.sndr_db` | ≥ 56 dB |  |  |  |  | not run |
+| sndr_stretch | `model.sndr_db` | ≥ 58.5 dB, stretch |  |  |  |  | not run |
+| agreement | `accuracy.model_error_lsb` | ≤ 1 LSB |  |  |  |  | not run |
+| logic_bench | `logic.failures` | ≤ 0 |  |  |  |  | not run |
+| logic_reset | `logic.unknown_outputs` | ≤ 0 |  |  |  |  | not run |
+| flow_setup | `flow.setup_slack_ns` | ≥ 0 ns |  |  |  |  | not run |
+| flow_hold | `flow.hold_slack_ns` | ≥ 0 ns |  |  |  |  | not run |
+| flow_route | `flow.route_violations` | ≤ 0 |  |  |  |  | not run |
+| odd_code | `odd_code.code0` | ≥ 1 |  | 1 |  | 1 | schematic |
+| mode_change_firings | `mode_change.ready_pulses` | ≥ 1 and ≤ 1 | 1 |  |  |  | schematic |
+| mode_change_done | `mode_change.done_held` | ≥ 1 | 1 |  |  |  | schematic |
+| dac_step | `dac_step.settle_ns` | ≤ 3 ns |  | 2.351 |  | 1.325 | schematic |
+| dac_dnl | `dac_weights.dnl_lsb` | ≤ 0.5 LSB | 0.1163 | 0.0917 | 0.1112 | 0.24 | schematic |
+| dac_dnl_mismatch | `dac_weights.dnl_lsb` | ≤ 0.5 LSB | 0.2145 |  |  |  | schematic |
+| switch_offset | `dac_weights.switch_offset_mv` | ≤ 1 mV | 1.663 |  |  |  | schematic |
+| code_mismatches | `accuracy.code_mismatches` | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
+| mid_done | `accuracy.mid_done` | ≥ 1 | 1 | 1 | 1 | 1 | schematic |
+| mid_code | `accuracy.mid_code` | ≥ 511 and ≤ 512 | 511 | 512 | 511 | 511 | schematic |
+| mid_code_mismatches | `accuracy.mid_code_mismatches` | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
+| both_fired | `accuracy.both_fired` | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
+| dac_margin | `accuracy.dac_margin_ns` | ≥ 0.5 ns | 2.985 | 4.493 | 4.481 | 2.112 | schematic |
+| logic_gates | `logic_gates.code_errors` | ≤ 0 | 0 | 0 |  | 0 | schematic |
+| switch_ron | `switch.ron_ohm` | ≤ 200 ohm |  | 146.2 | 174.4 |  | schematic |
+| switch_vgs | `switch.vgs_max_v` | ≤ 1.98 V | 1.575 | 1.448 | 1.455 | 1.712 | schematic |
+| switch_droop | `switch.droop_lsb` | ≤ 0.1 LSB |  |  |  | 0.06502 | schematic |
+| decision_time | `comparator_timing.decision_1mv_ns` | ≤ 4 ns |  | 3.474 | 3.692 |  | schematic |
+| settling_delay | `comparator_timing.td_ns` | ≤ 6.6 ns |  | 6.156 |  |  | schematic |
+| settling_cover_fast | `comparator_timing.td_ns` | ≥ 2 ns |  |  |  | 3.139 | schematic |
+| settling_cover_slow | `comparator_timing.td_ns` | ≥ 3.5 ns |  | 6.156 |  |  | schematic |
+
+`signoff/comparator.toml`
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
+|---|---|---|---|---|---|---|---|
+| decision_time | `comparator_cell.decision_1mv_ns` | ≤ 4 ns | 2.662 | 3.406 | 3.629 | 2.513 | layout |
+
+`signoff/ready_detector.toml`
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
+|---|---|---|---|---|---|---|---|
+| settling_delay | `ready_cell.td_ns` | ≥ 2 and ≤ 6.6 ns | 4.162 | 6.098 |  | 3.148 | layout |
+
+`signoff/sample_switch.toml`
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
+|---|---|---|---|---|---|---|---|
+| cell_ron | `switch_cell.ron_ohm` | ≤ 200 ohm | 102.4 | 146.2 | 174.4 | 100.3 | layout |
 <!-- results table: end -->
 
-The gain error is the attenuation of the DAC steps by the top-plate parasitic, mostly the
+Every row is met except `switch_offset` (1.66 mV against 1 mV in 4 of 30 samples with the drawn
+switches), which stands in `signoff/pending` with the model, agreement, logic-bench and flow rows
+that are not built yet. The gain error is the attenuation of the DAC steps by the top-plate parasitic, mostly the
 comparator's input pair and the wiring. The accuracy bench also prints each bit's CLKC period,
 every code, and the near-mid-scale conversion's losing-output peak.
 
 ## CPU time
 
-<!-- cpu time: begin -->
-<!-- cpu time: end -->
+The whole `.ci/run` of commit 912bdb7 on a clean clone took 53 minutes on 8 cores, against the
+30 minutes we aim at, so `ci_time` stays in `signoff/pending`. The command benches measure the
+CPU time of their own ngspice runs; for the plain decks the table gives the elapsed time in the
+same run, where every bench shared the eight cores.
+
+| Bench | tt | ss_cold | Measure |
+|---|---|---|---|
+| accuracy, two halves of the sequence | 50.5 min | 52.4 min | CPU, `cpu_sequence_s` |
+| accuracy, mid-scale search and conversion | 10.9 min | 9.4 min | CPU, `cpu_search_s` |
+| accuracy, whole bench | 47.3 min | 48.3 min | elapsed |
+| dac_hold, four searches side by side | 47.0 min | | CPU, `cpu_s` |
+| transfer | 32.5 min | | elapsed |
+| logic_gates | 6.0 min | 6.1 min | elapsed |
+| settling | 4.4 min | 4.5 min | elapsed |
+| odd_code | | 4.1 min | elapsed |
+| comparator_timing, noise, switch, dac_step, dac_weights, mode_change | under 3.5 min each | | elapsed |
+
+The longest single ngspice run is a half of the accuracy sequence, about 25 CPU minutes. The
+drawn core made every converter run about half as slow again as the schematic one.
 
 ## Ports
 
