@@ -8,7 +8,6 @@ from pathlib import Path
 from measure.waves import WaveError, Waves
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PERIOD = 250e-9
 TRACK = 60e-9
 EDGE = 1e-9
@@ -91,7 +90,6 @@ def input_points(levels, vcm, sign):
 
 
 def converter_deck(env, title, levels, stop, signals, data_file, test_code=None, step=1e-9, longest=2e-9):
-    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT_CELLS
     code = 0 if test_code is None else test_code
     params = " ".join(f"tc{bit}={(code >> bit) & 1}" for bit in range(10))
     save = " ".join(signals)
@@ -99,7 +97,6 @@ def converter_deck(env, title, levels, stop, signals, data_file, test_code=None,
         f"* {title} at {env.corner}",
         f".include {env.header}",
         f".include {env.netlist}",
-        f".include {kit}",
         f".include {ROOT / 'spice/bukrin_adc.spice'}",
         f".include {ROOT / 'build/logic/sar_logic.spice'}",
         f".include {ROOT / 'benches/converter_fixture.spice'}",

@@ -1,11 +1,10 @@
 import math
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from measure.bench import KIT_CELLS, ROOT, BenchError, run_ngspice
+from measure.bench import ROOT, BenchError, run_ngspice
 
 BLOCKS = ROOT / "benches" / "blocks"
 WORKERS = 3
@@ -49,7 +48,7 @@ class Measured:
 
 
 def deck_text(env, deck, mismatch_seed=None):
-    """The deck's template with the models, the corner's cells and the kit's cells after its title."""
+    """The deck's template with the models and the corner's cells, kit cells among them, after its title."""
     title, _, body = (BLOCKS / f"{deck.name}.sp").read_text().partition("\n")
     drawn = deck.mismatch and mismatch_seed is not None
     lines = [f"{title} at {env.corner}" + (f", mismatch seed {mismatch_seed}" if drawn else "")]
@@ -61,7 +60,6 @@ def deck_text(env, deck, mismatch_seed=None):
     if drawn:
         lines.append(".param MC_MM_SWITCH=1")
     lines.append(f".include {env.netlist}")
-    lines.append(f".include {Path(os.environ.get('PDK_ROOT', '')) / KIT_CELLS}")
     return "\n".join(lines) + "\n" + body
 
 
