@@ -34,14 +34,33 @@ build/xschem/%.spice: cells/%.sch cells/%.sym cells/xschemrc scripts/xschem_netl
 	scripts/xschem_netlist.sh $< $@
 
 # LOGIC
+# The stock OpenROAD flow places and routes the logic once, and every
+# converter bench simulates its final netlist with the nets' extracted
+# capacitance. The flow bench times this same run.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := build/flow/orfs
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/sar_logic/base
+FLOW_INPUTS := rtl/sar_logic.sv flow/config.mk flow/constraint.sdc flow/strobe_drivers.tcl
+
 logic: $(LOGIC)
 
-build/logic/sar_logic.v build/logic/sar_logic.json &: rtl/sar_logic.sv scripts/synth_logic.tcl
-	mkdir -p build/logic
-	yosys -q -c scripts/synth_logic.tcl
+# A stale run would leave the flow's make nothing to do, and the flow's make
+# must not inherit this one's flags and command-line variables.
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: $(FLOW_INPUTS)
+	rm -rf $(FLOW_WORK)
+	mkdir -p build/flow
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL NUM_CORES=2 make -C $(FLOW_HOME) \
+	    DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) \
+	    > build/flow/flow.log 2>&1 || { tail -n 30 build/flow/flow.log; exit 1; }
+	test -s $(FLOW_RESULTS)/6_final.v && test -s $(FLOW_RESULTS)/6_final.spef
 
-$(LOGIC): build/logic/sar_logic.json scripts/logic_netlist.py
-	$(PYTHON) scripts/logic_netlist.py $< $@
+build/logic/sar_logic.json build/logic/sar_logic_rtl.json &: rtl/sar_logic.sv $(FLOW_RESULTS)/6_final.v scripts/read_logic.tcl
+	mkdir -p build/logic
+	FINAL_NETLIST=$(FLOW_RESULTS)/6_final.v yosys -q -c scripts/read_logic.tcl
+
+$(LOGIC): build/logic/sar_logic.json build/logic/sar_logic_rtl.json $(FLOW_RESULTS)/6_final.spef scripts/logic_netlist.py
+	$(PYTHON) scripts/logic_netlist.py build/logic/sar_logic.json build/logic/sar_logic_rtl.json \
+	    $(FLOW_RESULTS)/6_final.spef $@
 
 # SIMULATION AND CHECKS
 sim: all

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +13,7 @@ THREADS = 2
 CORNERS = ["slow", "fast"]
 MODES = ["normal", "test"]
 TIMING_TIMEOUT = 600          # seconds; a report that never ends is a failure, not a pass
+FLOW_INPUTS = ["rtl/sar_logic.sv", "flow/config.mk", "flow/constraint.sdc", "flow/strobe_drivers.tcl"]
 
 
 def run(command, log, environ, timeout=None):
@@ -29,17 +29,21 @@ def run(command, log, environ, timeout=None):
 
 def main():
     directory = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow"))
-    work = directory / "orfs"
-    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    # A stale run would leave make nothing to do.
-    shutil.rmtree(work, ignore_errors=True)
-    environ = dict(os.environ, NUM_CORES=str(THREADS))
+    directory.mkdir(parents=True, exist_ok=True)
+    environ = dict(os.environ)
 
     # FLOW
-    run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-         f"WORK_HOME={work}"], directory / "flow.log", environ)
+    # make runs the flow once and the converter simulates that run's netlist,
+    # so this bench reports on the same run rather than making another.
+    work = ROOT / "build" / "flow" / "orfs"
     results = work / "results" / "sky130hd" / "sar_logic" / "base"
     logs = work / "logs" / "sky130hd" / "sar_logic" / "base"
+    final = results / "6_final.odb"
+    if not final.is_file():
+        raise FlowReportError(f"no routed design {final}; make all runs the flow")
+    stale = [source for source in FLOW_INPUTS if (ROOT / source).stat().st_mtime > final.stat().st_mtime]
+    if stale:
+        raise FlowReportError(f"the routed design is older than {stale[0]}; make all runs the flow again")
 
     # Each corner and mode reads the committed SDC afresh on the routed design.
     environ.update(RESULTS=str(results), SDC=str(ROOT / "flow" / "constraint.sdc"))

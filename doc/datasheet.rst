@@ -759,9 +759,9 @@ Limitations
 -----------
 
 - Only the comparator, the ready detector and the sampling switches are drawn. The DAC is
-  simulated from its schematic with estimated wiring, and the logic from its synthesised
-  netlist on the kit's SPICE cells with estimated wire loads; the logic's routed layout from
-  the OpenROAD flow is timed there but not simulated with the converter.
+  simulated from its schematic with estimated wiring. The logic is simulated from the OpenROAD
+  flow's final netlist on the kit's SPICE cells with each net's extracted capacitance, but its
+  routed layout is not yet assembled with the drawn cells.
 - With the kit's own layouts of the flip-flops and buffers extracted, the first conversion
   after reset loaded no CODE in one earlier run; the cause is not isolated, and the case
   stands in the project's pending list (``kit_cells_extracted``).

@@ -9,10 +9,7 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLIES = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDD", "VPWR": "VDD"}
 CONSTANTS = {"0": "VSS", "1": "VDD"}
 TIE_CELL = "sky130_fd_sc_hd__conb_1"
-
-# Wire load estimate in fF, a fixed part and a part for each cell input
-WIRE_BASE = 2.0
-WIRE_PER_INPUT = 1.0
+CAP_UNITS = {"PF": 1e-12, "FF": 1e-15}
 
 
 class NetlistError(Exception):
@@ -64,6 +61,80 @@ def read_design(path):
     return tops[0], top
 
 
+def read_rtl_ports(path):
+    """The RTL's ports in declared order, from Yosys's JSON of the elaborated RTL."""
+    _, module = read_design(path)
+    return module["ports"]
+
+
+def match_ports(rtl_ports, netlist_ports):
+    """The netlist's ports in the RTL's order, each checked by name, direction and width."""
+    missing = [name for name in rtl_ports if name not in netlist_ports]
+    extra = [name for name in netlist_ports if name not in rtl_ports]
+    if missing or extra:
+        raise NetlistError(f"ports differ from the RTL's: missing {missing}, extra {extra}")
+    ordered = {}
+    for name, rtl in rtl_ports.items():
+        port = netlist_ports[name]
+        if port.get("direction") != rtl.get("direction"):
+            raise NetlistError(f"port {name} is an {port.get('direction')} in the netlist "
+                               f"and an {rtl.get('direction')} in the RTL")
+        shape = [(entry.get("offset", 0), len(entry["bits"]), bool(entry.get("upto")))
+                 for entry in (port, rtl)]
+        if shape[0] != shape[1]:
+            raise NetlistError(f"port {name} has other bits in the netlist than in the RTL")
+        ordered[name] = port
+    return ordered
+
+
+# SPEF
+def read_spef(path):
+    """Total capacitance in farads of every net of a SPEF file, by its Verilog name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error.strerror}") from None
+    units = re.findall(r"^\*C_UNIT\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE)
+    if len(units) != 1 or units[0][1].upper() not in CAP_UNITS:
+        raise NetlistError(f"{path}: no readable *C_UNIT")
+    scale = parse_number(units[0][0], path) * CAP_UNITS[units[0][1].upper()]
+    names = {}
+    name_map = re.search(r"^\*NAME_MAP\s*$(.*?)^\*(?:PORTS|POWER_NETS|GROUND_NETS|D_NET)",
+                         text, re.MULTILINE | re.DOTALL)
+    if name_map:
+        for line in name_map[1].splitlines():
+            if not line.strip():
+                continue
+            entry = re.fullmatch(r"(\*\d+)\s+(\S+)", line.strip())
+            if not entry:
+                raise NetlistError(f"{path}: unparsed name map line {line!r}")
+            names[entry[1]] = entry[2]
+    totals = {}
+    for line in text.splitlines():
+        if not line.startswith("*D_NET"):
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise NetlistError(f"{path}: unparsed net line {line!r}")
+        name = re.sub(r"\\(.)", r"\1", names.get(fields[1], fields[1]))
+        if name in totals:
+            raise NetlistError(f"{path}: net {name} given twice")
+        totals[name] = parse_number(fields[2], path) * scale
+    if not totals:
+        raise NetlistError(f"{path}: no nets")
+    return totals
+
+
+def parse_number(text, path):
+    try:
+        value = float(text)
+    except ValueError:
+        value = -1.0
+    if not value >= 0 or value == float("inf"):
+        raise NetlistError(f"{path}: unreadable value {text!r}")
+    return value
+
+
 def bit_names(name, entry):
     """Verilog names of a wire's bits, in the order of its JSON bit list."""
     bits = entry["bits"]
@@ -112,9 +183,11 @@ class Nodes:
         return name
 
 
-def build(design_path, kit_path):
+def build(design_path, kit_path, rtl_path, spef_path):
     kit, devices = read_kit(kit_path)
     module_name, module = read_design(design_path)
+    ports = match_ports(read_rtl_ports(rtl_path), module["ports"])
+    capacitance = read_spef(spef_path)
     renamed = auto_names(module)
 
     def public(name):
@@ -122,7 +195,7 @@ def build(design_path, kit_path):
 
     # PORT BITS
     port_bits = []
-    for name, port in module["ports"].items():
+    for name, port in ports.items():
         if port.get("direction") not in ("input", "output", "inout"):
             raise NetlistError(f"port {name} has no direction")
         names = bit_names(name, port)
@@ -166,8 +239,10 @@ def build(design_path, kit_path):
         return nodes.of_bit[bit]
 
     # CELLS
-    lines, used, inputs_on = [], set(), {}
-    transistors = 0
+    # Taps, fill and decap cells have supply pins alone and the supplies are
+    # ideal, so they are left out. Antenna diodes stay, as they load their net.
+    lines, used, unconnected = [], set(), set()
+    transistors = cells = 0
     for raw_name, cell in module["cells"].items():
         name = public(raw_name)
         kind = cell.get("type")
@@ -176,6 +251,8 @@ def build(design_path, kit_path):
         if cell.get("parameters"):
             raise NetlistError(f"{kind} {name} carries parameters, which a kit cell does not take")
         ports = kit[kind]
+        if all(port in SUPPLIES for port in ports):
+            continue
         if "VGND" not in ports or "VPWR" not in ports or ports.index("VPWR") < ports.index("VGND"):
             raise NetlistError(f"cannot place the supplies of {kind}")
         ground = ports.index("VGND")
@@ -195,15 +272,15 @@ def build(design_path, kit_path):
             if not bits:
                 if is_input:
                     raise NetlistError(f"input {port} of {name} ({kind}) is not connected")
-                cell_nodes.append(nodes.fresh(spice_name(f"{name}.{port}")))
+                node = nodes.fresh(spice_name(f"{name}.{port}"))
+                unconnected.add(node)
+                cell_nodes.append(node)
                 continue
-            node = node_of(bits[0], f"pin {port} of {name}")
-            cell_nodes.append(node)
-            if is_input and node not in ("VDD", "VSS"):
-                inputs_on[node] = inputs_on.get(node, 0) + 1
+            cell_nodes.append(node_of(bits[0], f"pin {port} of {name}"))
         lines.append(f"X{spice_name(name)} {' '.join(cell_nodes)} {kind}")
         used.update(cell_nodes)
         transistors += devices[kind]
+        cells += 1
 
     # Ports tied to a constant get a tie cell, and ports that share a net a
     # zero-volt source, since a subcircuit cannot join two of its own ports.
@@ -214,22 +291,43 @@ def build(design_path, kit_path):
         high, low = (port, spare) if level == "1" else (spare, port)
         lines.append(f"Xtie{count} VSS VSS VDD VDD {high} {low} {TIE_CELL}")
         used.add(spare)
+        unconnected.add(spare)
         transistors += devices[TIE_CELL]
+        cells += 1
     for count, (one, other) in enumerate(shorts, 1):
         lines.append(f"Vshort{count} {one} {other} 0")
 
-    # OUTPUT
+    # NET CAPACITANCE
+    # Every extracted net must be a node of the netlist, and every node but an
+    # open cell output or a port joined to an extracted one must have been extracted.
     port_nodes = [spice_name(name) for name, _ in port_bits]
     used.update(port_nodes)
-    output = [wrapped([".subckt", module_name, *port_nodes, "VDD", "VSS"]), *lines, "", "* WIRE LOADS",
-              f"* Estimated as {WIRE_BASE} fF for each net plus {WIRE_PER_INPUT} fF for each cell input on it"]
-    loads = sorted(used - {"VDD", "VSS"}, key=dictionary_key)
-    for count, node in enumerate(loads, 1):
-        load = WIRE_BASE + WIRE_PER_INPUT * inputs_on.get(node, 0)
-        output.append(f"Cwire{count} {node} VSS {load}f")
+    node_of_name = {name: spice_name(name) for name, _ in port_bits}
+    for name, entry in module["netnames"].items():
+        for bit_name, bit in zip(bit_names(public(name), entry), entry["bits"]):
+            if bit in nodes.of_bit:
+                node_of_name.setdefault(bit_name, nodes.of_bit[bit])
+    loads = {}
+    for net, farads in capacitance.items():
+        if net not in node_of_name:
+            raise NetlistError(f"extracted net {net} is not in the netlist")
+        node = node_of_name[net]
+        loads[node] = loads.get(node, 0.0) + farads
+    joined = {node for pair in shorts if set(pair) & set(loads) for node in pair}
+    missing = sorted(used - set(loads) - unconnected - joined - {"VDD", "VSS"}, key=dictionary_key)
+    if missing:
+        raise NetlistError(f"no extracted capacitance for {len(missing)} nets, such as {missing[0]}")
+
+    # OUTPUT
+    output = [wrapped([".subckt", module_name, *port_nodes, "VDD", "VSS"]), *lines, "", "* NET CAPACITANCE",
+              "* The flow's extracted total for each net, coupling taken to ground; pin capacitance is in the cells"]
+    ordered = sorted(loads, key=dictionary_key)
+    for count, node in enumerate(ordered, 1):
+        output.append(f"Cnet{count} {node} VSS {loads[node] * 1e15:.4g}f")
     output.append(f".ends {module_name}")
-    summary = (f"{module_name}: {len(module['cells']) + len(ties)} cells, {transistors} transistors, "
-               f"{len(loads)} wire loads")
+    total = sum(loads.values()) * 1e15
+    summary = (f"{module_name}: {cells} cells, {transistors} transistors, "
+               f"{len(ordered)} nets with {total:.1f} fF extracted")
     return "\n".join(output) + "\n", summary
 
 
@@ -252,12 +350,12 @@ def dictionary_key(name):
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise NetlistError("usage: scripts/logic_netlist.py NETLIST.json OUT.spice")
+    if len(argv) != 5:
+        raise NetlistError("usage: scripts/logic_netlist.py NETLIST.json RTL.json NETLIST.spef OUT.spice")
     if "PDK_ROOT" not in os.environ:
         raise NetlistError("PDK_ROOT is not set")
-    text, summary = build(argv[1], Path(os.environ["PDK_ROOT"]) / KIT_CELLS)
-    target = Path(argv[2])
+    text, summary = build(argv[1], Path(os.environ["PDK_ROOT"]) / KIT_CELLS, argv[2], argv[3])
+    target = Path(argv[4])
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     print(summary)

@@ -36,9 +36,10 @@ The figure is the third conversion of the accuracy bench at tt (+0.9 V, code 982
 ## Results
 
 The comparator, the ready detector and the sampling switches are drawn in Magic (layout/) and
-every converter bench simulates their extracted netlists, capacitance only. The DAC and the
-logic are simulated from their schematic and synthesised netlists, and the top level carries
-estimated wire loads for the routes between blocks. In the tables, `layout` marks a figure whose
+every converter bench simulates their extracted netlists, capacitance only. The DAC is
+simulated from its schematic, the logic from the OpenROAD flow's final netlist with each net's
+extracted capacitance, and the top level carries estimated wire loads for the routes between
+blocks. In the tables, `layout` marks a figure whose
 run had every cell extracted, as in the drawn cells' own configurations. The converter's rows
 read `schematic` because the DAC, the logic and the kit cells that load the comparator are
 simulated from their netlists, while the comparator, the ready detector and the switches in the
@@ -229,7 +230,7 @@ it, the comparator fires once a settling delay later, and that decision goes to 
 | cdac | cells/cdac.sch | | one side of the split DAC, 512 units of cap_mim_m3_1 with VREFP/VREFN drivers |
 | comparator | cells/comparator.sch | layout/comparator.tcl | StrongARM latch, NMOS input pair in a common-centroid array, outputs low in reset |
 | ready_detector | cells/ready_detector.sch | layout/ready_detector.tcl | READY, and CLKC with its delayed rising edge |
-| sar_logic | rtl/sar_logic.sv | | decisions, mode register, result register and DAC-hold mode, 120 kit cells after Yosys |
+| sar_logic | rtl/sar_logic.sv | | decisions, mode register, result register and DAC-hold mode, 151 kit cells as routed by the flow |
 | bukrin_adc | spice/bukrin_adc.spice | | top level with estimated wire loads between blocks |
 | bukrin_adc (model) | model/bukrin_adc.sv | | real-number model around the built logic, for chip simulations |
 
@@ -248,7 +249,7 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells, draws the layouts with Magic and synthesises the logic to kit-cell SPICE in `build/` |
+| `make` | netlists the xschem cells, draws the layouts with Magic, runs the OpenROAD flow on the logic (about two minutes) and netlists its final netlist to kit-cell SPICE in `build/` |
 | `make sim` | converts eight levels from -1.1 V to +1.1 V at tt and prints each code beside its ideal code (about two minutes on 8 cores) |
 | `make model-noise` | the model bench at ss_hot with the comparator noise at 0.35, 0.44 and 0.5 mV |
 | `make completed-stall` | the accuracy bench at tt on a copy with CLKC held low through one counted conversion; it must count 31 (about 50 minutes) |
