@@ -136,7 +136,7 @@ let expected[1] = 342
 let expected[2] = 682
 let expected[3] = 1
 let conversion = 0
-while conversion < 4
+while conversion lt 4
   let window_start = conversion * 250n + 150n
   let window_end = conversion * 250n + 250n
   if conversion = 3
@@ -145,7 +145,7 @@ while conversion < 4
   end
   let wanted = expected[conversion]
   meas tran done_peak max v(done) from=$&window_start to=$&window_end
-  if done_peak < half
+  if done_peak lt half
     echo "conversion $&conversion: no DONE, expected $&wanted"
     let code_errors = code_errors + 1
   else
@@ -153,19 +153,19 @@ while conversion < 4
     let code = 0
     if conversion = 3
       meas tran level find v(test_out) at=$&done_rise
-      let code = level > half
+      let code = level gt half
     else
       let bit = 9
-      while bit >= 0
+      while bit ge 0
         meas tran level find v(code$&bit) at=$&done_rise
-        if level > half
+        if level gt half
           let code = code + 2 ^ bit
         end
         let bit = bit - 1
       end
     end
     echo "conversion $&conversion: result $&code at DONE rising, expected $&wanted"
-    if code <> wanted
+    if code ne wanted
       let code_errors = code_errors + 1
     end
   end
@@ -176,16 +176,16 @@ end
 * The least peak and the slowest 10-90% edge of the CODE strobe over the three
 * conversions, and of the TEST_OUT strobe in the test-mode one.
 let conversion = 0
-while conversion < 3
+while conversion lt 3
   let window_start = conversion * 250n + 150n
   let window_end = conversion * 250n + 250n
   meas tran peak max v(xdut.code_strobe) from=$&window_start to=$&window_end
-  if peak < strobe_peak
+  if peak lt strobe_peak
     let strobe_peak = peak
   end
-  if peak > high
+  if peak gt high
     meas tran edge trig v(xdut.code_strobe) val=$&low rise=1 td=$&window_start targ v(xdut.code_strobe) val=$&high rise=1 td=$&window_start
-    if edge > strobe_edge
+    if edge gt strobe_edge
       let strobe_edge = edge
     end
   end
@@ -196,13 +196,13 @@ let strobe_peak_share = strobe_peak / supply
 let test_strobe_peak_share = test_strobe_peak / supply
 echo "strobe_peak_share = $&strobe_peak_share"
 echo "test_strobe_peak_share = $&test_strobe_peak_share"
-if strobe_peak > high
+if strobe_peak gt high
   let strobe_edge_ns = strobe_edge * 1e9
   echo "strobe_edge_ns = $&strobe_edge_ns"
 else
   echo "the CODE strobe stays below 90% of VDD, so it has no edge time"
 end
-if test_strobe_peak > high
+if test_strobe_peak gt high
   meas tran test_edge trig v(xdut.test_strobe) val=$&low rise=1 td=800n targ v(xdut.test_strobe) val=$&high rise=1 td=800n
   let test_strobe_edge_ns = test_edge * 1e9
   echo "test_strobe_edge_ns = $&test_strobe_edge_ns"
