@@ -58,7 +58,8 @@ Vsettled settled_in 0 PWL(0n 0 69n 0 69.1n {vdd} 71.3n {vdd} 71.4n 0 78.4n 0 78.
 * FINE STEP
 * ngspice stops at every corner of a source, so these idle pulses hold the step to
 * 50 ps for 10 ns from each last SETTLED edge, where the result strobes rise.
-* Elsewhere a 0.5 ns step is enough; it was not enough for a strobe's edge.
+* Elsewhere the step may grow to 0.5 ns, which once left result bits unloaded at
+* ff_hot when it fell on a strobe.
 Vfine1 fine1 0 PULSE(0 1 162n 50p 50p 50p 200p 50)
 Vfine2 fine2 0 PULSE(0 1 412n 50p 50p 50p 200p 50)
 Vfine3 fine3 0 PULSE(0 1 662n 50p 50p 50p 200p 50)
