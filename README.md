@@ -36,14 +36,15 @@ The figure is the third conversion of the accuracy bench at tt (+0.9 V, code 982
 ## Results
 
 The comparator, the ready detector and the sampling switches are drawn in Magic (layout/) and
-every converter bench simulates their extracted netlists, capacitance only. The DAC is
+every converter bench simulates their extracted netlists, capacitance only, as it does every
+kit cell of the logic, the fixtures and the block benches from the kit's own layout. The DAC is
 simulated from its schematic, the logic from the OpenROAD flow's final netlist with each net's
 extracted capacitance, and the top level carries estimated wire loads for the routes between
 blocks. In the tables, `layout` marks a figure whose
 run had every cell extracted, as in the drawn cells' own configurations. The converter's rows
-read `schematic` because the DAC, the logic and the kit cells that load the comparator are
-simulated from their netlists, while the comparator, the ready detector and the switches in the
-same runs, offset and last_bit among them, are extracted. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot
+read `schematic` because the DAC is simulated from its schematic, while the comparator, the
+ready detector, the switches and the kit cells in the same runs, offset and last_bit among
+them, are extracted. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot
 (1.62 V, 85 C) and ff_hot (1.98 V, 85 C); a blank cell is a corner where the row is not bound.
 Rows with samples give the worst of their 30 fixed-seed mismatch samples. The noise row is an
 estimate from .noise, as ngspice has no periodic noise analysis.
