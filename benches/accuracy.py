@@ -147,6 +147,9 @@ def main():
     for index, period in enumerate(periods, start=1):
         print(f"clkc_period_{index}_ns = {period * 1e9:.3f}")
     print(f"ready_high_min_ns = {ready_high * 1e9:.3f}")
+    done_after = conversions.done_after_result(records + mid)
+    if done_after is not None:
+        print(f"done_after_result_ns = {done_after * 1e9:.3f}")
     print(f"ready_period_min_ns = {ready_period * 1e9:.3f}")
     if margins:
         print(f"dac_margin_ns = {min(margins) * 1e9:.3f}")

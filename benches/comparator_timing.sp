@@ -59,7 +59,7 @@ cwire_settled settled 0 5f
 cwire_clkc clkc 0 5f
 
 .control
-save v(clkc) v(outp) v(outn) v(ready) i(vcomp) i(vready) v(vdd_comparator)
+save v(clkc) v(outp) v(outn) v(ready) v(settled) i(vcomp) i(vready) v(vdd_comparator)
 
 * SMALL OVERDRIVE
 * The second decision after RUN rises is timed, so it follows a normal reset and a full TD.
@@ -85,6 +85,12 @@ if clock_rise < 0 or winner < clock_rise or ready_rise < winner
   echo "error: the second decision at 1 mV is missing"
   quit 1
 end
+let settled_fall = -1
+meas tran settled_fall when v(settled)=$&half fall=1 td=$&winner
+if settled_fall < winner or settled_fall > clock_next
+  echo "error: SETTLED does not fall between the second decision and the next CLKC"
+  quit 1
+end
 if clock_fall < ready_rise or ready_fall < clock_fall or clock_next < ready_fall
   echo "error: the clock sequence around the second decision is incomplete"
   quit 1
@@ -98,12 +104,14 @@ meas tran ready_current avg i(vready) from=$&clock_rise to=$&clock_next
 let decision_1mv = (winner - clock_rise) * 1e9
 let clkc_fall = (clock_fall - ready_rise) * 1e9
 let td = (clock_next - ready_fall) * 1e9
+let settled_delay = (settled_fall - winner) * 1e9
 let period = clock_next - clock_rise
 let comparator_energy = -comparator_current * 2 * half * period * 1e15
 let ready_energy = -ready_current * 2 * half * period * 1e15
 echo "decision_1mv_ns = $&decision_1mv"
 echo "td_ns = $&td"
 echo "clkc_fall_ns = $&clkc_fall"
+echo "settled_fall_ns = $&settled_delay"
 echo "comparator_energy_fj = $&comparator_energy"
 echo "ready_energy_fj = $&ready_energy"
 

@@ -24,6 +24,7 @@ class Hold:
         self.folder = f"code{code}"
         self.cpu = 0.0
         self.runs = 0
+        self.done_after = []
 
     def normal(self, code, level, tag):
         index = deciding_index(code)
@@ -64,6 +65,7 @@ class Hold:
         done = waves.crossings("done", half, "rise", SAMPLE)
         if len(ready) != 1 or len(clkc) != 1 or not done:
             raise BenchError(f"test mode, code {code}: {len(ready)} firings, {len(done)} DONE edges")
+        self.done_after.append(conversions.done_after_result(conversions.split(waves, self.env.vdd, read_code=False)))
         return int(waves.value_at("test_out", waves.time[-1]) > half), waves, clkc[0]
 
 
@@ -116,6 +118,9 @@ def main():
     for lines, _, _ in results:
         print("\n".join(lines))
     print(f"max_diff_lsb = {max(gap for _, gap, _ in results):.3f}")
+    done_after = [time for _, _, hold in results for time in hold.done_after if time is not None]
+    if done_after:
+        print(f"done_after_result_ns = {min(done_after) * 1e9:.3f}")
     print(f"runs = {sum(hold.runs for _, _, hold in results)}")
     print(f"cpu_s = {sum(hold.cpu for _, _, hold in results):.1f}")
 

@@ -7,7 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.flow_report import FlowReportError, cell_count, route_violations, worst_of  # noqa: E402
+from measure.flow_report import (FlowReportError, cell_count, route_violations, worst_of,  # noqa: E402
+                                 worst_pulse_width)
 
 THREADS = 2
 CORNERS = ["slow", "fast"]
@@ -55,11 +56,13 @@ def main():
                 log, dict(environ, CORNER=corner, TIMING_MODE=mode), timeout=TIMING_TIMEOUT)
             reports.append(log.read_text())
     slacks = worst_of(reports)
+    pulse_width = worst_pulse_width(reports)
 
     violations = route_violations((logs / "5_2_route.log").read_text())
     cells = cell_count((logs / "6_report.log").read_text())
     print(f"setup_slack_ns = {slacks['setup']:.4f}")
     print(f"hold_slack_ns = {slacks['hold']:.4f}")
+    print(f"pulse_width_slack_ns = {pulse_width:.4f}")
     print(f"route_violations = {violations}")
     print(f"cells = {cells}")
 

@@ -20,9 +20,18 @@ if {[info exists ::env(TIMING_CORNER)]} {
 # comparator_timing in that run) and HOLD after START falling (0.83 ns at
 # ff_hot, 1.83 ns at ss_hot, block runs of the extracted switch). The DAC
 # settling is that of the largest half, as the dac_step rows bound it.
+# SETTLED's fall after the comparator output (0.40 ns at ff_hot, 0.55 ns at
+# tt, 0.82 ns at ss_cold and 0.84 ns at ss_hot, comparator_timing on the
+# extracted ready detector) is rounded up, since a later fall shortens the
+# strobe's low time.
+# The receiver's setup is a kit dfxtp_1's at 0.3 ns data edges, 0.10 ns at tt
+# and 0.35 ns at ss_n40C_1v60, which the slow figures cover, plus 0.1 ns of
+# skew.
 set corner_figures {
-    fast {bit_period 5.0 decision_high 0.6 settling_delay 2.0 dac_settling 1.5 hold_delay 0.8}
-    slow {bit_period 9.5 decision_high 1.25 settling_delay 5.0 dac_settling 3.0 hold_delay 1.8}
+    fast {bit_period 5.0 decision_high 0.6 settling_delay 2.0 dac_settling 1.5 hold_delay 0.8
+          settled_fall 0.6 receiver_setup 0.2}
+    slow {bit_period 9.5 decision_high 1.25 settling_delay 5.0 dac_settling 3.0 hold_delay 1.8
+          settled_fall 0.9 receiver_setup 0.45}
 }
 dict with corner_figures $timing_corner {}
 
@@ -30,10 +39,12 @@ dict with corner_figures $timing_corner {}
 create_clock -name outp -period $bit_period -waveform [list 0 $decision_high] [get_ports OUTP]
 create_clock -name outn -period $bit_period -waveform [list 0 $decision_high] [get_ports OUTN]
 
-# SETTLED falls on each decision and rises once the comparator output has
-# fallen and TD has passed.
+# SETTLED falls on each decision, a ready detector's delay after the
+# comparator output rises, and rises once the output has fallen and TD has
+# passed.
 create_clock -name settled -period $bit_period \
-    -waveform [list [expr {$decision_high + $settling_delay}] $bit_period] [get_ports SETTLED]
+    -waveform [list [expr {$decision_high + $settling_delay}] [expr {$bit_period + $settled_fall}]] \
+    [get_ports SETTLED]
 
 # Sample edge
 create_clock -name start -period 250.0 -waveform {0 60.0} [get_ports START]
@@ -47,11 +58,22 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 # The top level's wire estimate for a DAC control, on every output
 set_load 0.012 [all_outputs]
 
+# LAUNCH POINTS
+# OpenSTA drops the minimum pulse width checks of a clock whose clock or
+# source port an exception names after -from, so the exceptions on the
+# decisions start from the registers that they clock. The comparator outputs
+# reach no data endpoint themselves. The sample edge's own pulse widths are
+# far from any limit, and START also clears the loop, so its exceptions keep
+# the port.
+set from_outp [all_registers -clock [get_clocks outp]]
+set from_outn [all_registers -clock [get_clocks outn]]
+set from_start [concat [get_ports {START TEST_EN TEST_CODE[*]}] [all_registers -clock [get_clocks start]]]
+
 # OUTP and OUTN never rise in the same bit, so a decision flip-flop that reads
 # the other side sees that side change one bit before its own edge at the
 # earliest, never at the same edge.
-set_multicycle_path -hold 1 -from [get_clocks outp] -to [get_clocks outn]
-set_multicycle_path -hold 1 -from [get_clocks outn] -to [get_clocks outp]
+set_multicycle_path -hold 1 -from $from_outp -to [get_clocks outn]
+set_multicycle_path -hold 1 -from $from_outn -to [get_clocks outp]
 
 # Only the decision flip-flops take the comparator outputs as a clock. Before
 # the result strobe the outputs are its blocking term: SETTLED falls on each
@@ -95,12 +117,45 @@ set_output_delay -clock outp -min 0 [get_ports {DP[*] FIRE}] -add_delay
 set_output_delay -clock outn -min 0 [get_ports {DN[*] FIRE}] -add_delay
 # A comparator edge only ever sets a decision, so FIRE falls after one and
 # rises only at the clear.
-set_false_path -from [get_clocks {outp outn}] -rise_to [get_ports FIRE]
+set_false_path -from [concat $from_outp $from_outn] -rise_to [get_ports FIRE]
 
 # RESULTS
 # The result registers load once a conversion, after its last decision, and
 # the decisions change next in the following conversion, after the clear.
-set_false_path -hold -from [get_clocks {outp outn}] -to [get_clocks settled]
+set_false_path -hold -from [concat $from_outp $from_outn] -to [get_clocks settled]
+
+# The strobe gates open on SETTLED rising, so their other inputs, the
+# comparator outputs among them, must stand by then. The check takes SETTLED
+# at the port, one gate earlier than at the strobe gate, and only its rising
+# edge: after each decision the comparator output, not SETTLED's later fall,
+# blocks the strobe. A data check pairs the edges of one cycle, so the
+# multicycle moves it to the SETTLED edge after the decision; OpenSTA warns
+# that the pin is no endpoint but applies it.
+proc strobe_gates {} {
+    set gates {}
+    foreach register {{CODE[0]$_DFF_PN0_} {TEST_OUT$_DFF_PN0_}} {
+        set net [get_nets -of_objects [get_pins $register/CLK]]
+        set driver [get_pins -of_objects $net -filter "direction == output"]
+        if {[llength $driver] != 1} {
+            error "the clock of $register has [llength $driver] drivers"
+        }
+        lappend gates [get_cells -of_objects $driver]
+    }
+    return $gates
+}
+foreach gate [strobe_gates] {
+    set inputs 0
+    foreach pin [get_pins -of_objects $gate -filter "direction == input"] {
+        if {[llength [get_property $pin clocks]] == 0} {
+            set_data_check -rise_from [get_ports SETTLED] -to $pin -setup 0
+            set_multicycle_path -setup 1 -to $pin
+            incr inputs
+        }
+    }
+    if {$inputs == 0} {
+        error "strobe gate [get_full_name $gate] has no data input"
+    }
+}
 
 # DONE is read as the results' strobe, so it is a clock forwarded from SETTLED
 # through its flags, and CODE and TEST_OUT must be in place when it rises.
@@ -114,7 +169,7 @@ set_false_path -hold -from [get_clocks {outp outn}] -to [get_clocks settled]
 if {![info exists ::env(FLOW_BOTH_CORNERS)]} {
     create_generated_clock -name done -source [get_ports SETTLED] -divide_by 1 [get_ports DONE]
     set_propagated_clock [get_clocks done]
-    set_output_delay -clock done -max 0 [get_ports {CODE[*] TEST_OUT}]
+    set_output_delay -clock done -max $receiver_setup [get_ports {CODE[*] TEST_OUT}]
     set_output_delay -clock done -min 0 [get_ports {CODE[*] TEST_OUT}] -add_delay
     set_multicycle_path -setup 0 -from [get_clocks settled] -to [get_clocks done]
 }
@@ -137,18 +192,18 @@ set_input_delay -clock start -clock_fall -min 10.0 [get_ports {TEST_EN TEST_CODE
 # The first comparator edge comes TD after RUN rises, so the mode register's
 # outputs and the released clear must settle within TD of the sample edge.
 set_max_delay $settling_delay -ignore_clock_latency \
-    -from [get_clocks start] -to [get_clocks {outp outn settled}]
+    -from $from_start -to [get_clocks {outp outn settled}]
 # The previous comparator edge lies in the last conversion, more than the
 # 60 ns track phase before the sample edge.
-set_false_path -hold -from [get_clocks start] -to [get_clocks {outp outn settled}]
+set_false_path -hold -from $from_start -to [get_clocks {outp outn settled}]
 
 # The registered DAC controls need only be in place before HOLD opens their
 # gate. FIRE follows the mode register only while the clear holds both of its
 # inputs low, and must stand by the first comparator edge. A path delay to a
 # port counts the port's output delay, which each bound adds back.
 set port_delay [expr {$bit_period - $dac_budget}]
-set_max_delay [expr {$hold_delay + $port_delay}] -from [get_clocks start] -to [get_ports {DP[*] DN[*]}]
-set_max_delay [expr {$settling_delay + $port_delay}] -from [get_clocks start] -to [get_ports FIRE]
+set_max_delay [expr {$hold_delay + $port_delay}] -from $from_start -to [get_ports {DP[*] DN[*]}]
+set_max_delay [expr {$settling_delay + $port_delay}] -from $from_start -to [get_ports FIRE]
 
 # ASYNCHRONOUS INPUTS
 # HOLD rising starts both the DAC load and, through RUN, the TD delay before

@@ -20,4 +20,6 @@ report_checks -path_delay max -group_path_count 1 -fields {slew cap}
 puts "== hold paths"
 report_checks -path_delay min -group_path_count 3 -format end
 report_checks -path_delay min -group_path_count 1 -fields {slew cap}
+puts "== pulse width"
+report_check_types -min_pulse_width -digits 4
 puts "== end"

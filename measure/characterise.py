@@ -91,7 +91,8 @@ def parameters(figures):
     timing, weights, offset = figures["timing"], figures["weights"], figures["offset"]
     switch, noise = figures["switch"], figures["noise"]
     result = {f"ron_ohm_{level}": switch[f"ron_{level}_ohm"] for level in LEVELS}
-    result["hold_delay_s"] = max(switch[f"hold_delay_{level}_ns"] for level in LEVELS) * 1e-9
+    # The flow's constraints take the HOLD delay as a lower bound, so the earliest counts.
+    result["hold_delay_s"] = min(switch[f"hold_delay_{level}_ns"] for level in LEVELS) * 1e-9
     result["top_cap_f"] = weights["top_cap_ff"] * 1e-15
     for side in "pn":
         for bit in BITS:

@@ -21,6 +21,7 @@ class Conversion:
     done: float = None
     code: int = None
     test_out: int = None
+    result_moved: float = None       # last result bit crossing VDD/2 in the period
 
     @property
     def complete(self):
@@ -60,6 +61,12 @@ def split(waves, vdd, read_code=True):
     if waves["start"][0] > half:
         rises.insert(0, waves.time[0])
     falls = waves.crossings("start", half, "fall")
+
+    # Result bits, each scanned once over the whole run
+    result_signals = (CODE_SIGNALS if read_code else []) + (["test_out"] if "test_out" in waves.signals else [])
+    result_edges = sorted(when for name in result_signals for edge in ("rise", "fall")
+                          for when in waves.crossings(name, half, edge))
+
     records = []
     for sample in falls:
         earlier = [rise for rise in rises if rise < sample]
@@ -68,6 +75,9 @@ def split(waves, vdd, read_code=True):
         later = [rise for rise in rises if rise > sample]
         end = later[0] if later else waves.time[-1]
         record = Conversion(track_start=earlier[-1], sample=sample, end=end)
+        moved = [when for when in result_edges if sample <= when <= end]
+        if moved:
+            record.result_moved = moved[-1]
         ready_falls = waves.crossings("ready", half, "fall", sample, end)
         previous_fall = sample
         for when in waves.crossings("ready", half, "rise", sample, end):
@@ -99,6 +109,17 @@ def split(waves, vdd, read_code=True):
                 record.test_out = int(waves.value_at("test_out", record.done) > half)
         records.append(record)
     return records
+
+
+def done_after_result(records):
+    """Least time from the last result bit crossing VDD/2 to DONE crossing it, or None.
+
+    Only conversions that raised DONE and moved a result bit count. A bit that
+    moves after DONE, before the next track phase, gives a negative time.
+    """
+    times = [record.done - record.result_moved for record in records
+             if record.done is not None and record.result_moved is not None]
+    return min(times) if times else None
 
 
 def both_fired(records, vdd):

@@ -44,6 +44,28 @@ def worst_slacks(text):
     return slacks
 
 
+def pulse_width_slack(text):
+    """Worst minimum pulse width slack in ns from the final timing run's 'pulse width' section."""
+    if "== end" not in text.splitlines():
+        raise FlowReportError("timing run did not finish")
+    header = [["Required", "Actual"], ["Pin", "Width", "Width", "Slack"]]
+    slacks = []
+    for line in _section(text, "pulse width"):
+        if not line.strip() or line.split() in header or re.fullmatch(r"-+", line.strip()):
+            continue
+        match = re.fullmatch(rf"(\S+) \((?:high|low)\)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) \((MET|VIOLATED)\)",
+                             line.strip())
+        if not match:
+            raise FlowReportError(f"unparsed line in pulse width: {line!r}")
+        required, actual, slack = (float(match[index]) for index in (2, 3, 4))
+        if abs(actual - required - slack) > 0.0002 or (slack < 0) != (match[5] == "VIOLATED"):
+            raise FlowReportError(f"inconsistent pulse width check: {line!r}")
+        slacks.append(slack)
+    if not slacks:
+        raise FlowReportError("no pulse width check")
+    return min(slacks)
+
+
 def route_violations(log):
     """Violations left after the detailed router's last iteration."""
     counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\S+)", log)
@@ -85,3 +107,10 @@ def worst_of(reports):
         raise FlowReportError("no timing runs")
     slacks = [worst_slacks(text) for text in reports]
     return {kind: min(each[kind] for each in slacks) for kind in ("setup", "hold")}
+
+
+def worst_pulse_width(reports):
+    """Worst minimum pulse width slack over the timing runs of several corners."""
+    if not reports:
+        raise FlowReportError("no timing runs")
+    return min(pulse_width_slack(text) for text in reports)

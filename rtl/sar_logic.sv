@@ -36,6 +36,7 @@ module sar_logic (
     logic       code_done;   // the result strobe has loaded CODE
     logic       test_done;
     logic       done_any;
+    logic       done_flag;   // DONE before the clear's gate
 
     assign clear_n = RST_N & ~START;
 
@@ -100,12 +101,14 @@ module sar_logic (
     assign code_strobe = strobe & ~test_mode;
     assign test_strobe = strobe & test_mode;
 
-    // DONE is two gates after two flags clocked with CODE and with TEST_OUT,
-    // so that the result is in place when DONE rises. A flip-flop clocked
-    // one gate after the heavily loaded strobe would see a sharper edge than
-    // the CODE register and could answer first, and one gate after the flags
-    // fell 0.06 ns short of the CODE register at the slow corner. The second
-    // gate also takes DONE down as soon as START rises.
+    // DONE comes from a register clocked by two flags, which are clocked with
+    // CODE and with TEST_OUT, so that the result is in place when DONE rises.
+    // A flip-flop clocked one gate after the heavily loaded strobe would see a
+    // sharper edge than the CODE register and could answer first. The second
+    // clock-to-output delay gives a receiving register its setup time, and it
+    // tracks the corner as the result registers' own delay does, where two
+    // gates after the flags left only 0.11 ns at the slow corner. The final
+    // gate takes DONE down as soon as START rises.
     always_ff @(posedge code_strobe or negedge clear_n)
         if (!clear_n) code_done <= 1'b0;
         else          code_done <= 1'b1;
@@ -116,7 +119,11 @@ module sar_logic (
 
     sar_clock_or done_gate (.a(code_done), .b(test_done), .y(done_any));
 
-    assign DONE = done_any & clear_n;
+    always_ff @(posedge done_any or negedge clear_n)
+        if (!clear_n) done_flag <= 1'b0;
+        else          done_flag <= 1'b1;
+
+    assign DONE = done_flag & clear_n;
 
     always_ff @(posedge code_strobe or negedge RST_N)
         if (!RST_N) CODE <= '0;

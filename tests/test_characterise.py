@@ -47,7 +47,7 @@ def test_parameters_from_known_logs():
     assert result["settle_delay_s"] == pytest.approx(4.17588e-9)
     assert result["ron_ohm_0"] == pytest.approx(79.816)
     assert result["ron_ohm_5"] == pytest.approx(102.42)
-    assert result["hold_delay_s"] == pytest.approx(1.21974e-9)
+    assert result["hold_delay_s"] == pytest.approx(1.21096e-9)
     assert result["weight_p_8"] == pytest.approx(250.741)
     assert result["weight_n_0"] == pytest.approx(0.966912)
     assert result["top_cap_f"] == pytest.approx(4839.0e-15)
@@ -61,12 +61,12 @@ def test_signed_offsets_keep_their_sign():
     assert result["switch_offset_v"] == pytest.approx(-0.4737e-3)
 
 
-def test_hold_delay_is_the_largest_in_either_order():
-    figures = all_figures()
+def test_hold_delay_is_the_least_in_either_order():
     for slow, fast in ((0, 5), (5, 0)):
+        figures = all_figures()
         figures["switch"][f"hold_delay_{slow}_ns"] = 3.0
-        figures["switch"][f"hold_delay_{fast}_ns"] = 1.0
-        assert parameters(figures)["hold_delay_s"] == pytest.approx(3.0e-9)
+        figures["switch"][f"hold_delay_{fast}_ns"] = 0.5
+        assert parameters(figures)["hold_delay_s"] == pytest.approx(0.5e-9)
 
 
 # BROKEN LOGS

@@ -273,3 +273,59 @@ def test_largest_difference_needs_every_code():
         conversions.largest_difference([980], [980, 43])
     with pytest.raises(ValueError):
         conversions.largest_difference([], [])
+
+
+def test_done_after_result_known_answer():
+    records = conversions.split(conversion_waves(513), VDD)
+    assert conversions.done_after_result(records) == pytest.approx(0.3 * NS, abs=0.01 * NS)
+
+
+def moved_bit(name, when, code=513):
+    waves = conversion_waves(code)
+    waves.signals[name] = digital([when], waves.time)
+    return waves
+
+
+def test_done_after_result_takes_the_last_bit_of_any_name():
+    done = conversion_waves(513).crossings("done", VDD / 2, "rise")[0]
+    for name in ("code9", "code0"):
+        records = conversions.split(moved_bit(name, done - 0.15 * NS), VDD)
+        assert conversions.done_after_result(records) == pytest.approx(0.1 * NS, abs=0.01 * NS)
+
+
+def test_done_after_result_takes_the_least_in_either_order():
+    done = conversion_waves(513).crossings("done", VDD / 2, "rise")[0]
+    early = conversions.split(moved_bit("code0", done - 0.55 * NS), VDD)
+    late = conversions.split(moved_bit("code0", done - 0.15 * NS), VDD)
+    assert conversions.done_after_result(early + late) == pytest.approx(0.1 * NS, abs=0.01 * NS)
+    assert conversions.done_after_result(late + early) == pytest.approx(0.1 * NS, abs=0.01 * NS)
+
+
+def test_bit_after_done_is_negative():
+    done = conversion_waves(513).crossings("done", VDD / 2, "rise")[0]
+    records = conversions.split(moved_bit("code0", done + 0.45 * NS), VDD)
+    assert conversions.done_after_result(records) == pytest.approx(-0.5 * NS, abs=0.01 * NS)
+
+
+def test_done_after_result_reads_test_out_alone_when_codes_are_not_read():
+    waves = conversion_waves(0)
+    done = waves.crossings("done", VDD / 2, "rise")[0]
+    waves.signals["test_out"] = digital([done - 0.75 * NS], waves.time)
+    records = conversions.split(waves, VDD, read_code=False)
+    assert conversions.done_after_result(records) == pytest.approx(0.7 * NS, abs=0.01 * NS)
+
+
+def test_done_after_result_needs_a_moved_bit_and_done():
+    assert conversions.done_after_result(conversions.split(conversion_waves(0), VDD)) is None
+    assert conversions.done_after_result(conversions.split(conversion_waves(513, drop_done=True), VDD)) is None
+
+
+def test_done_after_result_missing_or_garbled_bit_fails():
+    waves = conversion_waves(513)
+    del waves.signals["code4"]
+    with pytest.raises(WaveError, match="no signal code4"):
+        conversions.split(waves, VDD)
+    waves = conversion_waves(513)
+    waves.signals["code4"] = waves.signals["code4"][:-1]
+    with pytest.raises(WaveError):
+        Waves(waves.time, waves.signals)

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from measure.flow_report import FlowReportError, cell_count, route_violations, worst_of, worst_slacks
+from measure.flow_report import (FlowReportError, cell_count, pulse_width_slack, route_violations, worst_of,
+                                 worst_pulse_width, worst_slacks)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -61,6 +62,49 @@ def test_worst_slacks_unfinished_run():
     text = case("flow_timing_slow.log").replace("== end\n", "")
     with pytest.raises(FlowReportError, match="did not finish"):
         worst_slacks(text)
+
+
+# PULSE WIDTH
+SLOW_CHECK = "CODE[3]$_DFF_PN0_/CLK (high)            1.4971    2.7273    1.2302 (MET)"
+
+
+def test_pulse_width_known_answer():
+    assert pulse_width_slack(case("flow_timing_slow.log")) == 1.2302
+    assert pulse_width_slack(case("flow_timing_fast.log")) == 0.4464
+
+
+def test_pulse_width_takes_the_worst_line_and_corner_in_either_order():
+    violated = "p[2]$_DFF_PN0_/CLK (high)               0.3104    0.0499   -0.2605 (VIOLATED)"
+    slow = case("flow_timing_slow.log")
+    for lines in ([SLOW_CHECK, violated], [violated, SLOW_CHECK]):
+        assert pulse_width_slack(slow.replace(SLOW_CHECK, "\n".join(lines))) == -0.2605
+    fast = case("flow_timing_fast.log")
+    assert worst_pulse_width([slow, fast]) == 0.4464
+    assert worst_pulse_width([fast, slow]) == 0.4464
+
+
+def test_pulse_width_without_a_check_fails():
+    text = case("flow_timing_slow.log").replace(SLOW_CHECK + "\n", "")
+    with pytest.raises(FlowReportError, match="no pulse width check"):
+        pulse_width_slack(text)
+
+
+def test_pulse_width_missing_section():
+    text = case("flow_timing_slow.log").replace("== pulse width\n", "")
+    with pytest.raises(FlowReportError, match="pulse width"):
+        pulse_width_slack(text)
+
+
+def test_pulse_width_garbled_line():
+    text = case("flow_timing_slow.log").replace("2.7273    1.2302", "2.7273    1.23O2")
+    with pytest.raises(FlowReportError, match="unparsed"):
+        pulse_width_slack(text)
+
+
+def test_pulse_width_slack_must_match_its_widths():
+    text = case("flow_timing_slow.log").replace("2.7273    1.2302 (MET)", "2.7273    -1.2302 (MET)")
+    with pytest.raises(FlowReportError, match="inconsistent"):
+        pulse_width_slack(text)
 
 
 # ROUTING
