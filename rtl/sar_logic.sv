@@ -36,7 +36,8 @@ module sar_logic (
     logic       code_done;   // the result strobe has loaded CODE
     logic       test_done;
     logic       done_any;
-    logic       done_flag;   // DONE before the clear's gate
+    localparam int DONE_STAGES = 3;
+    logic [DONE_STAGES - 1:0] done_chain;   // DONE's registers, each clocked by the one before
 
     assign clear_n = RST_N & ~START;
 
@@ -101,14 +102,15 @@ module sar_logic (
     assign code_strobe = strobe & ~test_mode;
     assign test_strobe = strobe & test_mode;
 
-    // DONE comes from a register clocked by two flags, which are clocked with
-    // CODE and with TEST_OUT, so that the result is in place when DONE rises.
-    // A flip-flop clocked one gate after the heavily loaded strobe would see a
-    // sharper edge than the CODE register and could answer first. The second
-    // clock-to-output delay gives a receiving register its setup time, and it
-    // tracks the corner as the result registers' own delay does, where two
-    // gates after the flags left only 0.11 ns at the slow corner. The final
-    // gate takes DONE down as soon as START rises.
+    // DONE comes from a chain of registers clocked by two flags, which are
+    // clocked with CODE and with TEST_OUT, so that the result is in place
+    // when DONE rises. A flip-flop clocked one gate after the heavily loaded
+    // strobe would see a sharper edge than the CODE register and could answer
+    // first. Each register of the chain adds a clock-to-output delay, which
+    // tracks the corner as the result registers' own delay does, so that a
+    // receiving register has its setup time: two gates after the flags left
+    // 0.11 ns at ss_cold, and one register 0.19 ns at ff_hot. The final gate
+    // takes DONE down as soon as START rises.
     always_ff @(posedge code_strobe or negedge clear_n)
         if (!clear_n) code_done <= 1'b0;
         else          code_done <= 1'b1;
@@ -120,10 +122,16 @@ module sar_logic (
     sar_clock_or done_gate (.a(code_done), .b(test_done), .y(done_any));
 
     always_ff @(posedge done_any or negedge clear_n)
-        if (!clear_n) done_flag <= 1'b0;
-        else          done_flag <= 1'b1;
+        if (!clear_n) done_chain[0] <= 1'b0;
+        else          done_chain[0] <= 1'b1;
 
-    assign DONE = done_flag & clear_n;
+    for (genvar stage = 1; stage < DONE_STAGES; stage++) begin : done_delay
+        always_ff @(posedge done_chain[stage - 1] or negedge clear_n)
+            if (!clear_n) done_chain[stage] <= 1'b0;
+            else          done_chain[stage] <= 1'b1;
+    end
+
+    assign DONE = done_chain[DONE_STAGES - 1] & clear_n;
 
     always_ff @(posedge code_strobe or negedge RST_N)
         if (!RST_N) CODE <= '0;
