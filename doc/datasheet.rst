@@ -46,8 +46,8 @@ output once its gate is off, and RUN rises when both have. CLKC rises a delay TD
 comparator decides, and OUTP or OUTN clocks the decision into its flip-flop, whose output
 switches the next DAC half at once. READY (OUTP or OUTN) pulls CLKC low at once; only its
 falling edge is delayed, so CLKC rises for the next bit TD after READY falls, once the DAC has
-settled. CODE loads on SETTLED one TD after the tenth decision, and DONE rises a further
-flip-flop delay later, so a register clocked by DONE's rising edge has its setup time on CODE
+settled. CODE loads on SETTLED one TD after the tenth decision, and DONE rises three
+flip-flop delays later, so a register clocked by DONE's rising edge has its setup time on CODE
 (at least 0.3 ns at tt and ff_hot and 0.6 ns at ss_cold and ss_hot).
 
 Each side's DAC holds 512 units of cap_mim_m3_1 (2 x 2 um). Bits 8 to 1 are split into an A

@@ -25,7 +25,7 @@ START high (60 ns) is the track phase and its falling edge samples. Once both sw
 HOLD, RUN rises and CLKC follows a delay TD later. Each decision raises OUTP or OUTN, which
 stores the bit in the logic and switches the next DAC half at once. READY pulls CLKC low at
 once, and CLKC rises again TD after READY falls, when the DAC has settled. CODE loads one TD
-after the tenth decision and DONE a flip-flop delay later, so a chip may latch CODE on DONE's
+after the tenth decision and DONE three flip-flop delays later, so a chip may latch CODE on DONE's
 rising edge. Both hold until the next conversion ends.
 
 ![One conversion at tt](doc/conversion_tt.png)
