@@ -231,7 +231,7 @@ it, the comparator fires once a settling delay later, and that decision goes to 
 | cdac | cells/cdac.sch | | one side of the split DAC, 512 units of cap_mim_m3_1 with VREFP/VREFN drivers |
 | comparator | cells/comparator.sch | layout/comparator.tcl | StrongARM latch, NMOS input pair in a common-centroid array, outputs low in reset |
 | ready_detector | cells/ready_detector.sch | layout/ready_detector.tcl | READY, and CLKC with its delayed rising edge |
-| sar_logic | rtl/sar_logic.sv | | decisions, mode register, result register and DAC-hold mode, 151 kit cells as routed by the flow |
+| sar_logic | rtl/sar_logic.sv | | decisions, mode register, result register and DAC-hold mode, 157 kit cells as routed by the flow |
 | bukrin_adc | spice/bukrin_adc.spice | | top level with estimated wire loads between blocks |
 | bukrin_adc (model) | model/bukrin_adc.sv | | real-number model around the built logic, for chip simulations |
 
