@@ -90,6 +90,23 @@ def input_points(levels, vcm, sign):
     return points
 
 
+def primed_parts(levels, count):
+    """Splits a sequence of levels into count runs of nearly equal length.
+
+    Every run after the first starts with the level before its own first one, whose conversion
+    is dropped, so each counted conversion follows the same step as in one long run. Returns
+    (run_levels, primed) pairs.
+    """
+    if not levels or not 1 <= count <= len(levels):
+        raise ValueError(f"cannot split {len(levels)} levels into {count} runs")
+    bounds = [round(index * len(levels) / count) for index in range(count + 1)]
+    parts = []
+    for start, end in zip(bounds, bounds[1:]):
+        primed = start > 0
+        parts.append(((levels[start - 1:end] if primed else levels[start:end]), primed))
+    return parts
+
+
 def converter_deck(env, title, levels, stop, signals, data_file, test_code=None, step=1e-9, longest=2e-9):
     kit = Path(os.environ.get("PDK_ROOT", "")) / KIT_CELLS
     code = 0 if test_code is None else test_code

@@ -2,7 +2,7 @@
 """Plots the transfer bench's codes against their levels, and each code's distance from the
 end-point line, from the bench's printed figures.
 
-usage: plot_transfer.py POST.log OUT.png TITLE
+usage: plot_transfer.py LOG OUT.png TITLE
 """
 import re
 import sys
@@ -52,5 +52,5 @@ def main(path, out, title):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        raise SystemExit("usage: plot_transfer.py POST.log OUT.png TITLE")
+        raise SystemExit("usage: plot_transfer.py LOG OUT.png TITLE")
     main(*sys.argv[1:])

@@ -63,3 +63,27 @@ def test_input_levels_change_as_each_track_phase_starts():
     assert [round(value, 6) for _, value in points] == [1.35, 1.35, 0.45, 0.45, 1.35]
     mirrored = input_points([0.9, -0.9, 0.9], 0.9, -1)
     assert [round(value, 6) for _, value in mirrored] == [0.45, 0.45, 1.35, 1.35, 0.45]
+
+
+def test_primed_parts_cover_every_level_once():
+    from measure.bench import primed_parts
+    levels = [10, 11, 12, 13, 14, 15, 16]
+    parts = primed_parts(levels, 3)
+    assert parts == [([10, 11], False), ([11, 12, 13, 14], True), ([14, 15, 16], True)]
+    counted = [level for run, primed in parts for level in (run[1:] if primed else run)]
+    assert counted == levels
+
+
+def test_primed_parts_of_one_run_is_the_whole_sequence():
+    from measure.bench import primed_parts
+    assert primed_parts([3, 1, 2], 1) == [([3, 1, 2], False)]
+
+
+def test_primed_parts_rejects_impossible_splits():
+    from measure.bench import primed_parts
+    with pytest.raises(ValueError):
+        primed_parts([1, 2], 3)
+    with pytest.raises(ValueError):
+        primed_parts([], 1)
+    with pytest.raises(ValueError):
+        primed_parts([1, 2], 0)
