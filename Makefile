@@ -7,6 +7,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
+# glibc backs each ngspice heap with transparent huge pages. A converter run keeps about 1.4 GB
+# of per-transistor model copies, and with small pages it took 7 to 10% more CPU time. The
+# waveforms are the same byte for byte.
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
+
 .PHONY: all netlists logic layouts sim test check clean crossings
 
 all: netlists logic layouts
@@ -50,9 +55,16 @@ sim: all
 test: all logic-test
 	$(PYTHON) -m pytest -q tests
 
+# The converter benches start up to two converter runs each, about 1.4 GB apiece, so the
+# converter configuration runs four jobs at once and never holds more runs than the 8 cores.
+CHECK_JOBS := 8
+CONVERTER_JOBS := 4
+
 check: test
 	@for config in $(SIGNOFF_CONFIGS); do \
-	    signoff run $$config || exit 1; \
+	    jobs=$(CHECK_JOBS); \
+	    if [ $$config = signoff/bukrin.toml ]; then jobs=$(CONVERTER_JOBS); fi; \
+	    signoff run -j $$jobs $$config || exit 1; \
 	done
 
 clean:

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -33,8 +32,8 @@ def main():
     env = Environment.from_env()
     lsb = env.lsb
     inputs = [level + lsb / 2 for level in LEVELS]
-    workers = min(len(inputs), os.cpu_count() or 1)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    # Each converter run holds about 1.4 GB, so two at a time as in the other converter benches.
+    with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda item: convert(env, *item), enumerate(inputs)))
 
     for index, (level, (code, _)) in enumerate(zip(inputs, results)):

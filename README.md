@@ -135,21 +135,56 @@ and the kit's flip-flops extracted in the converter.
 
 The whole `.ci/run` of commit 71ea6b0 on a clean clone took 63 minutes on 8 cores, against the
 30 minutes we aim at, so `ci_time` stays in `signoff/pending`. The command benches measure the
-CPU time of their own ngspice runs; elapsed times are from the same run, where every bench
-shared the eight cores. Each converter run holds about 1.4 GB, so the accuracy bench runs two at
-a time and dac_hold two searches at a time, which keeps the run inside the machine's 23 GB.
+CPU time of their own ngspice runs. In that run a conversion of the accuracy sequence cost 71 CPU
+seconds at tt and about 97 at ss_cold, where we measured 67 s at tt with five to eight runs on
+the machine (below).
 
-| Bench | tt | ss_cold | Measure |
+A converter run holds 1.4 GB. Each sky130 transistor is a kit subcircuit with its own copy of
+the binned models, about 1 MB a device (201 nfet_01v8 take 220 MB, one takes 21 MB). Parsing and
+subcircuit expansion take about 11 s a run. Of the transient, loading the devices takes 73%,
+factoring 13% and solving 3%. A conversion takes about 930 accepted time points in the 120 ns
+after its sample edge and about 150 in its track and idle time. In two conversions the truncation
+error test rejected 912 time points against 2,155 accepted. With `itl4 = 30` the time points are exactly the same, so none
+of the rejections is a failed Newton iteration.
+
+### How the check runs
+
+`signoff run` runs eight jobs at once unless told otherwise, takes them in the order of the
+rows with the corners of a bench together, and runs no bench that no row reads (so `levels`
+never runs in CI). At commit 71ea6b0 the four accuracy corners and the four settling corners
+started together, 12 converter runs, and each accuracy corner then ran its mid-scale search
+beside three block decks. `make check` now runs `signoff/bukrin.toml` with four jobs and the other
+configurations with eight. The converter benches (accuracy, dac_hold, transfer and levels) run
+at most two converter runs each, so the check holds at most 8 converter runs, about 11 GB.
+
+### Measured changes
+
+Figures are CPU times of our own runs on the extracted core, with five to eight ngspice runs on
+the machine. The two sides of a row ran at the same time unless noted.
+
+| Change | Before | After | Runs |
 |---|---|---|---|
-| accuracy, two halves of the sequence | 53.5 min | 55.3 min | CPU, `cpu_sequence_s` |
-| accuracy, mid-scale search and conversion | 9.2 min | 8.3 min | CPU, `cpu_search_s` |
-| accuracy, whole bench with block runs and model | 55.7 min | 56.8 min | elapsed |
-| dac_hold, two searches at a time | 39.7 min | | elapsed |
-| transfer | 37.1 min | | elapsed |
-| logic_gates, 0.1 ns step | 9.5 min | 9.4 min | elapsed |
-| settling | 3.8 min | 3.6 min | elapsed |
-| model, block runs and 4096-point sine | 2.5 min | 2.1 min | elapsed |
-| flow, ORFS and four timing runs | 4.3 min | | elapsed |
+| `GLIBC_TUNABLES=glibc.malloc.hugetlb=1` (huge pages for the ngspice heap), set by `make` | 131.7 s tt, 165.8 s ss_cold, 145.3 s ff_hot, 130.9 s ss_hot | 121.1 s, 149.6 s, 135.1 s, 130.2 s | the accuracy deck with two conversions, the ss_hot pair one after the other; the waveforms are the same byte for byte at all four corners |
+| transfer as two runs side by side, the second primed with the level before it | 1039 s CPU and 17.4 min for 15 conversions in one run | 964 s CPU and 8.1 min for 16 conversions | `signoff sim ... transfer --corner tt`; the same 15 codes and INL, conversion times within 0.08 ns |
+| `make check` runs the converter configuration with four jobs | 12 converter runs at the start | at most 8 | from the order of the rows and the benches' own limits; not yet timed in a whole CI |
+
+We kept the time step, the options and the decks as they were, because nothing else that we
+measured on the same two-conversion deck at tt saved time: a step limit of 1 ns, 0.5 ns or 5 ns
+in place of 2 ns (125.0, 127.5 and 150.9 s against 120.1 s and 151.9 s in their batches),
+`method = gear` (189.5 s, with 1,335 rejected points against 912), and only the 22 kit cells
+that the converter uses in place of the whole cell file (the same waveform, 131.2 s against
+130.8 s). Running the accuracy bench's mid-scale search beside its longer half, with the block
+runs behind that half, took 25.3 min at tt. The present order takes about as long by the times
+of its parts (19.0 min for the longer half, then 6.1 CPU minutes of search), so it stays.
+
+| Bench at tt | CPU | Elapsed | Run |
+|---|---|---|---|
+| accuracy sequence, 33 conversions in two runs | 2201.6 s (66.7 s a conversion) | 19.0 min for the longer half | the bench's sequence decks, two at a time |
+| accuracy mid-scale search and conversion | 363.9 s | | the bench's search decks, one at a time |
+| transfer, 16 conversions in two runs | 964.3 s | 8.1 min | `signoff sim` |
+| settling | 92.7 s | 1.5 min | `signoff sim` |
+| mode_change | 28.5 s | 0.5 min | `signoff sim` |
+| `signoff run -j 1` of comparator, ready_detector and sample_switch | 116, 16 and 19 s | 1.9, 0.2 and 0.3 min | one run each, all passed |
 
 ## Real-number model
 
@@ -249,7 +284,7 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem cells, draws the layouts with Magic and synthesises the logic to kit-cell SPICE in `build/` |
-| `make sim` | converts eight levels from -1.1 V to +1.1 V at tt and prints each code beside its ideal code (about two minutes on 8 cores) |
+| `make sim` | converts eight levels from -1.1 V to +1.1 V at tt, two at a time, and prints each code beside its ideal code |
 | `make model-noise` | the model bench at ss_hot with the comparator noise at 0.35, 0.44 and 0.5 mV |
 | `make completed-stall` | the accuracy bench at tt on a copy with CLKC held low through one counted conversion; it must count 31 (about 50 minutes) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
