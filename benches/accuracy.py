@@ -75,18 +75,17 @@ def main():
     lsb = env.lsb
     levels = [LEVEL if index % 2 == 0 else -LEVEL for index in range(COUNT)]
 
-    # The two halves of the sequence share nothing, so they run side by side, and then the
-    # mid-scale search beside the block runs for the model. Each converter run holds about
-    # 1.4 GB, and CI runs this bench at four corners at once. The second half is primed with
-    # the level before it.
+    # Two converter runs at a time all through, since each holds about 1.4 GB and CI runs this
+    # bench at four corners at once. The longer half goes first with the mid-scale search beside
+    # it and then the other half, so neither slot idles through the search. The block runs for
+    # the model follow the longer half. The second half is primed with the level before it.
     half = COUNT // 2
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(sequence, env, "sequence_a", levels[:half], False)
         second = pool.submit(sequence, env, "sequence_b", levels[half:], True)
-        parts = [first.result(), second.result()]
-    with ThreadPoolExecutor(max_workers=2) as pool:
         search = pool.submit(mid_scale, env)
+        first = pool.submit(sequence, env, "sequence_a", levels[:half], False)
         blocks = pool.submit(characterise, env, env.directory / "characterise")
+        parts = [first.result(), second.result()]
         middle, mid, search_cpu = search.result()
         params = blocks.result()
     records = parts[0].records + parts[1].records

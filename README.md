@@ -173,9 +173,11 @@ measured on the same two-conversion deck at tt saved time: a step limit of 1 ns,
 in place of 2 ns (125.0, 127.5 and 150.9 s against 120.1 s and 151.9 s in their batches),
 `method = gear` (189.5 s, with 1,335 rejected points against 912), and only the 22 kit cells
 that the converter uses in place of the whole cell file (the same waveform, 131.2 s against
-130.8 s). Running the accuracy bench's mid-scale search beside its longer half, with the block
-runs behind that half, took 25.3 min at tt. The present order takes about as long by the times
-of its parts (19.0 min for the longer half, then 6.1 CPU minutes of search), so it stays.
+130.8 s). The accuracy bench now runs its mid-scale search beside the longer half of the sequence and the
+other half after the search, with the block runs behind the longer half. At tt the bench took
+25.3 min, about what the former order takes by the times of its parts (19.0 min for the longer
+half, then 6.1 CPU minutes of search alone). What it saves is the second slot, which the former
+order left idle through the search, about 6 core-minutes a corner that four jobs cannot lend.
 
 | Bench at tt | CPU | Elapsed | Run |
 |---|---|---|---|
