@@ -181,12 +181,12 @@ order left idle through the search, about 6 core-minutes a corner that four jobs
 
 | Bench | CPU | Elapsed | Run |
 |---|---|---|---|
-| accuracy sequence, 33 conversions in two runs | 2201.6 s (66.7 s a conversion) | 19.0 min for the longer half | the bench's sequence decks, two at a time |
-| accuracy mid-scale search and conversion | 363.9 s | | the bench's search decks, one at a time |
+| accuracy sequence at tt, 33 conversions in two runs | 2201.6 s (66.7 s a conversion) | 19.0 min for the longer half | the bench's sequence decks, two at a time |
+| accuracy mid-scale search and conversion at tt | 363.9 s | | the bench's search decks, one at a time |
 | accuracy at ss_cold, huge pages | 2252.1 s of sequence (68.2 s a conversion), 330.5 s of search | 23.8 min for the bench | the bench in its present order |
-| transfer, 16 conversions in two runs | 964.3 s | 8.1 min | `signoff sim` |
-| settling | 92.7 s | 1.5 min | `signoff sim` |
-| mode_change | 28.5 s | 0.5 min | `signoff sim` |
+| transfer at tt, 16 conversions in two runs | 964.3 s | 8.1 min | `signoff sim` |
+| settling at tt | 92.7 s | 1.5 min | `signoff sim` |
+| mode_change at tt | 28.5 s | 0.5 min | `signoff sim` |
 | `signoff run -j 1` of comparator, ready_detector and sample_switch | 116, 16 and 19 s | 1.9, 0.2 and 0.3 min | one run each, all passed |
 
 ## Real-number model
