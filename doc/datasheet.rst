@@ -5,11 +5,12 @@ Bukrin datasheet
 channel multiplexer of a neural recording chip.
 
 Every figure on this sheet names the run that made it and says whether it comes from the
-real-number model, from the schematic, or from an extracted layout. ``CI of 71ea6b0``
+real-number model, from the schematic, or from an extracted layout. ``CI of 308eafe``
 means the whole ``.ci/run`` of that commit on a clean clone with an empty HOME. In that run the
-comparator, the ready detector and the sampling switches are simulated from their extracted
-layouts (capacitance only), and the DAC, the logic and the kit cells around them from their
-netlists; signoff labels such a converter figure ``schematic``. Noise figures of the comparator
+comparator, the ready detector, the sampling switches and every kit cell are simulated from
+their extracted layouts (capacitance only), the logic is the OpenROAD flow's final netlist with
+each net's extracted capacitance, and the DAC is simulated from its schematic, so signoff labels
+a converter figure ``schematic``. Noise figures of the comparator
 are estimates from ``.noise``, since ngspice has no periodic noise analysis.
 
 Features
@@ -20,7 +21,7 @@ Features
   plates of a binary MIM DAC with split halves, so the comparator's common mode stays put.
 - StrongARM comparator and a ready detector whose delay gives the DAC its settling time.
 - DAC-hold test mode: one comparison of the held input against the transition of any code.
-- 1.62 V to 1.98 V, 0 to 85 C; power 81.6 uW at tt (CI of 71ea6b0, schematic).
+- 1.62 V to 1.98 V, 0 to 85 C; power 104.9 uW at tt (CI of 308eafe, schematic).
 - A real-number SystemVerilog model (``model/bukrin_adc.sv``) that instantiates the logic as
   built and takes its parameters from block simulations at the corner.
 
@@ -145,7 +146,7 @@ from ``.noise``.
 
 .. results table: begin
 
-Written by ``scripts/results_table.py`` from the values that signoff judged in the whole ``.ci/run`` of commit 71ea6b0 on a clean clone with an empty HOME (63 minutes on 8 cores).
+Written by ``scripts/results_table.py`` from the values that signoff judged in the whole ``.ci/run`` of commit 308eafe on a clean clone with an empty HOME (45 minutes on 8 cores).
 
 ``signoff/bukrin.toml``
 
@@ -172,7 +173,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      - ``accuracy.gain_error_pct``
      - ≤ 3 %
      - 2.105
-     - 1.78
+     - 1.834
      - 1.671
      - 2.539
      - schematic
@@ -187,17 +188,17 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - settling
      - ``settling.error_mv``
      - ≤ 0.98 mV
-     - 0.0031
-     - 0.0065
-     - 0.0077
-     - 0.0022
+     - 0.0035
+     - 0.0068
+     - 0.0068
+     - 0.007
      - schematic
    * - last_bit
      - ``accuracy.last_bit_ns``
      - ≤ 170 ns
      -
-     - 114
-     - 113.9
+     - 125
+     - 117
      -
      - schematic
    * - offset
@@ -207,11 +208,11 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      -
      -
      -
-     - schematic
+     - configured
    * - dac_hold
      - ``dac_hold.max_diff_lsb``
      - ≤ 1 LSB
-     - 0.25
+     - 0
      -
      -
      -
@@ -219,7 +220,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - power
      - ``accuracy.power_uw``
      - ≤ 160 uW
-     - 81.62
+     - 104.9
      -
      -
      -
@@ -239,22 +240,22 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      - 0.2922
      - 0.2746
      - 0.3096
-     - schematic
+     - configured
    * - sndr
      - ``model.sndr_db``
      - ≥ 56 dB
-     - 59.86
-     - 59.85
-     - 59.9
-     - 59.2
+     - 60.09
+     - 59.65
+     - 59.97
+     - 59.72
      - schematic
    * - sndr_stretch
      - ``model.sndr_db``
      - ≥ 58.5 dB, stretch
-     - 59.86
-     - 59.85
-     - 59.9
-     - 59.2
+     - 60.09
+     - 59.65
+     - 59.97
+     - 59.72
      - schematic
    * - agreement
      - ``accuracy.model_error_lsb``
@@ -283,7 +284,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - flow_setup
      - ``flow.setup_slack_ns``
      - ≥ 0 ns
-     - 0.0752
+     - 0.2998
      -
      -
      -
@@ -291,7 +292,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - flow_hold
      - ``flow.hold_slack_ns``
      - ≥ 0 ns
-     - 0.3162
+     - 0.319
      -
      -
      -
@@ -332,22 +333,22 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      - ``dac_step.settle_ns``
      - ≤ 3 ns
      -
-     - 2.351
+     - 2.354
      -
-     - 1.325
+     - 1.327
      - schematic
    * - dac_dnl
      - ``dac_weights.dnl_lsb``
      - ≤ 0.5 LSB
-     - 0.1163
-     - 0.0917
-     - 0.1112
-     - 0.24
+     - 0.0955
+     - 0.1315
+     - 0.1012
+     - 0.1883
      - schematic
    * - dac_dnl_mismatch
      - ``dac_weights.dnl_lsb``
      - ≤ 0.5 LSB
-     - 0.2145
+     - 0.219
      -
      -
      -
@@ -355,7 +356,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - switch_offset
      - ``dac_weights.switch_offset_mv``
      - ≤ 1 mV
-     - 0.3547
+     - 0.3496
      -
      -
      -
@@ -381,7 +382,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      - ≥ 511 and ≤ 512
      - 511
      - 511
-     - 512
+     - 511
      - 511
      - schematic
    * - mid_code_mismatches
@@ -400,13 +401,37 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      - 0
      - 0
      - schematic
+   * - done_setup_fast
+     - ``accuracy.done_after_result_ns``
+     - ≥ 0.3 ns
+     - 1.178
+     -
+     -
+     - 0.849
+     - schematic
+   * - done_setup_slow
+     - ``accuracy.done_after_result_ns``
+     - ≥ 0.6 ns
+     -
+     - 2.019
+     - 1.961
+     -
+     - schematic
+   * - done_setup_test
+     - ``dac_hold.done_after_result_ns``
+     - ≥ 0.3 ns
+     - 1.221
+     -
+     -
+     -
+     - schematic
    * - dac_margin
      - ``accuracy.dac_margin_ns``
      - ≥ 0.5 ns
-     - 2.664
-     - 3.806
-     - 3.994
-     - 1.893
+     - 3.216
+     - 4.783
+     - 4.785
+     - 2.206
      - schematic
    * - logic_gates
      - ``logic_gates.code_errors``
@@ -415,7 +440,39 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      - 0
      -
      - 0
-     - schematic
+     - configured
+   * - strobe_level
+     - ``logic_gates.strobe_peak_share``
+     - ≥ 0.9
+     -
+     - 1
+     -
+     -
+     - configured
+   * - strobe_edge
+     - ``logic_gates.strobe_edge_ns``
+     - ≤ 1.5 ns
+     -
+     - 1.238
+     -
+     -
+     - configured
+   * - test_strobe_level
+     - ``logic_gates.test_strobe_peak_share``
+     - ≥ 0.9
+     -
+     - 1
+     -
+     -
+     - configured
+   * - test_strobe_edge
+     - ``logic_gates.test_strobe_edge_ns``
+     - ≤ 1.5 ns
+     -
+     - 0.5067
+     -
+     -
+     - configured
    * - switch_ron
      - ``switch.ron_ohm``
      - ≤ 200 ohm
@@ -423,7 +480,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      - 146.2
      - 174.4
      -
-     - schematic
+     - configured
    * - switch_vgs
      - ``switch.vgs_max_v``
      - ≤ 1.98 V
@@ -431,7 +488,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      - 1.448
      - 1.455
      - 1.712
-     - schematic
+     - configured
    * - switch_droop
      - ``switch.droop_lsb``
      - ≤ 0.1 LSB
@@ -439,102 +496,126 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      -
      -
      - 0.06502
-     - schematic
+     - configured
    * - decision_time
      - ``comparator_timing.decision_1mv_ns``
      - ≤ 4 ns
      -
-     - 3.474
-     - 3.692
+     - 3.53
+     - 3.754
      -
-     - schematic
+     - configured
    * - settling_delay
      - ``comparator_timing.td_ns``
      - ≤ 6.6 ns
      -
-     - 6.156
+     - 6.152
      -
      -
-     - schematic
+     - configured
    * - settling_cover_fast
      - ``comparator_timing.td_ns``
      - ≥ 2 ns
      -
      -
      -
-     - 3.139
-     - schematic
+     - 3.137
+     - configured
    * - settling_cover_slow
      - ``comparator_timing.td_ns``
      - ≥ 3.5 ns
      -
-     - 6.156
+     - 6.152
      -
      -
-     - schematic
+     - configured
+   * - flow_pulse_width
+     - ``flow.pulse_width_slack_ns``
+     - ≥ 0 ns
+     - 0.1495
+     -
+     -
+     -
+     - configured
+   * - flow_settled_fall_fast
+     - ``comparator_timing.settled_fall_ns``
+     - ≤ 0.6 ns
+     - 0.5695
+     -
+     -
+     - 0.4166
+     - configured
+   * - flow_settled_fall_slow
+     - ``comparator_timing.settled_fall_ns``
+     - ≤ 0.9 ns
+     -
+     - 0.8567
+     - 0.8748
+     -
+     - configured
    * - flow_ready_high_fast
      - ``accuracy.ready_high_min_ns``
      - ≥ 0.6 ns
-     - 0.875
+     - 0.924
      -
      -
-     - 0.614
+     - 0.656
      - schematic
    * - flow_ready_high_slow
      - ``accuracy.ready_high_min_ns``
      - ≥ 1.25 ns
      -
-     - 1.378
-     - 1.29
+     - 1.435
+     - 1.354
      -
      - schematic
    * - flow_bit_fast
      - ``accuracy.ready_period_min_ns``
      - ≥ 5 ns
-     - 6.674
+     - 6.878
      -
      -
-     - 5.147
+     - 5.294
      - schematic
    * - flow_bit_slow
      - ``accuracy.ready_period_min_ns``
      - ≥ 9.5 ns
      -
-     - 9.784
-     - 9.842
+     - 10.09
+     - 10.16
      -
      - schematic
    * - flow_hold_delay_fast
      - ``accuracy.hold_delay_ns``
      - ≥ 0.8 ns
-     - 1.22
+     - 1.273
      -
      -
-     - 0.834
+     - 0.857
      - schematic
    * - flow_hold_delay_slow
      - ``accuracy.hold_delay_ns``
      - ≥ 1.8 ns
      -
-     - 2.089
-     - 1.832
+     - 2.096
+     - 1.89
      -
      - schematic
    * - flow_td_slow
      - ``comparator_timing.td_ns``
      - ≥ 5 ns
      -
-     - 6.156
-     - 6.175
+     - 6.152
+     - 6.172
      -
-     - schematic
+     - configured
    * - flow_dac_step_fast
      - ``dac_step.settle_ns``
      - ≤ 1.5 ns
      -
      -
      -
-     - 1.325
+     - 1.327
      - schematic
 
 ``signoff/comparator.toml``
@@ -621,12 +702,12 @@ Timing
    CODE    ===== previous code ================================================X== new
    DONE    ‾‾‾‾‾‾‾‾‾‾‾‾\___________________________________________________/‾‾‾‾\__
 
-In the accuracy run at tt (CI of 71ea6b0, extracted core) each bit's CLKC period is 6.71 ns for the first and 8.17 ns for the ninth, and the near-mid-scale conversion makes its last decision 78.3 ns after the sample edge. The last decision of any conversion comes 114.0 ns after the sample edge at ss_cold and 113.9 ns at ss_hot (row ``last_bit``, at most 170 ns). READY stays high at least 0.614 ns and its rising edges come at least 5.15 ns apart at ff_hot.
+In the accuracy run at tt (CI of 308eafe, extracted core and kit cells, logic as routed) each bit's CLKC period is 7.02 ns for the first and 8.48 ns for the ninth, and the near-mid-scale conversion makes its last decision 79.4 ns after the sample edge. The last decision of any conversion comes 125.0 ns after the sample edge at ss_cold and 117.0 ns at ss_hot (row ``last_bit``, at most 170 ns). READY stays high at least 0.656 ns and its rising edges come at least 5.29 ns apart at ff_hot. DONE rises at least 1.18 ns after the last CODE bit at tt, 0.85 ns at ff_hot, 2.02 ns at ss_cold and 1.96 ns at ss_hot, and 1.22 ns after TEST_OUT in DAC-hold mode at tt.
 
 .. figure:: conversion_tt.png
 
    One conversion: the top-plate difference halving bit by bit, CLKC, READY and DONE.
-   Accuracy run at tt in the CI of 71ea6b0, extracted comparator, ready detector and switches, drawn by ``scripts/plot_conversion.py``.
+   Accuracy run at tt in the CI of 308eafe, extracted comparator, ready detector, switches and kit cells, logic as routed, drawn by ``scripts/plot_conversion.py``.
 
 DAC-hold test procedure
 -----------------------
@@ -672,7 +753,7 @@ block runs at tt. ``+bukrin_seed=N`` seeds its noise, and ``+bukrin_temp_c`` set
 temperature of kT/C. A chip simulation at another corner takes the figures that
 ``measure/characterise.py`` prints for it (``benches/blocks/run.py`` under ``signoff sim``).
 
-.. list-table:: Figures from the block runs of the accuracy bench (nominal, no mismatch; CI of 71ea6b0)
+.. list-table:: Figures from the block runs of the accuracy bench (nominal, no mismatch; CI of 308eafe)
    :header-rows: 1
 
    * - Figure
@@ -682,27 +763,27 @@ temperature of kT/C. A chip simulation at another corner takes the figures that
      - ff_hot
      - Netlist
    * - Switch on-resistance, 0.4 V to 1.4 V (ohm)
-     - 79.8 to 102.4
-     - 98.1 to 145.7
-     - 121.1 to 174.0
+     - 79.7 to 102.1
+     - 98.2 to 146.0
+     - 121.2 to 174.2
      - 84.5 to 100.3
      - extracted switch
-   * - Hold delay, START falling to HOLD (ns)
-     - 1.22
-     - 2.09
-     - 1.83
-     - 0.83
+   * - Hold delay, START falling to HOLD, least over six levels (ns)
+     - 1.27
+     - 2.10
+     - 1.89
+     - 0.86
      - extracted switch
    * - Held top-plate capacitance (pF)
      - 4.83
      - 5.85
-     - 5.86
+     - 5.85
      - 3.95
      - DAC schematic, extracted loads
    * - Bit-8 step, P side (LSB)
-     - 250.75
-     - 251.55
+     - 250.74
      - 251.61
+     - 251.63
      - 249.66
      - DAC schematic, extracted loads
    * - Comparator noise (mV rms, estimate from .noise)
@@ -712,20 +793,20 @@ temperature of kT/C. A chip simulation at another corner takes the figures that
      - 0.310
      - extracted comparator
    * - Decision at 1 / 10 / 100 mV (ns)
-     - 2.68 / 2.46 / 1.84
-     - 3.48 / 3.25 / 2.39
-     - 3.69 / 3.39 / 2.57
-     - 2.51 / 2.19 / 1.65
+     - 2.73 / 2.51 / 1.88
+     - 3.53 / 3.30 / 2.44
+     - 3.76 / 3.46 / 2.63
+     - 2.55 / 2.23 / 1.68
      - extracted comparator and ready detector
    * - READY high time (ns)
-     - 0.86
-     - 1.36
-     - 1.26
-     - 0.60
+     - 0.89
+     - 1.39
+     - 1.30
+     - 0.62
      - extracted
    * - TD, READY falling to CLKC rising (ns)
-     - 4.18
-     - 6.16
+     - 4.17
+     - 6.15
      - 6.17
      - 3.14
      - extracted ready detector
@@ -737,12 +818,12 @@ Plots
 .. figure:: transfer_tt.png
 
    Transfer at tt: 15 DC levels from -0.875 V + 0.5 LSB in steps of 0.125 V, and each code's
-   distance from the end-point line. Transfer bench at tt in the CI of 71ea6b0, extracted core, drawn by ``scripts/plot_transfer.py``.
+   distance from the end-point line. Transfer bench at tt in the CI of 308eafe, extracted core and kit cells, logic as routed, drawn by ``scripts/plot_transfer.py``.
 
 .. figure:: model_spectrum_tt.png
 
    Spectrum of the real-number model at tt, 4096 points, -1 dBFS at 1.901 MHz.
-   Model bench at tt in the CI of 71ea6b0: SNDR 59.86 dB, block figures from that corner's runs with mismatch seed 1; the largest spur, -73.5 dB at 1.507 MHz, is the fifth harmonic folded back. Drawn by ``scripts/plot_spectrum.py``.
+   Model bench at tt in the CI of 308eafe: SNDR 60.09 dB, block figures from that corner's runs with mismatch seed 1. The largest spur, 79.2 dB below the fundamental at 1.507 MHz, is the fifth harmonic folded back. Drawn by ``scripts/plot_spectrum.py``.
 
 .. figure:: layout_comparator.png
 
@@ -761,15 +842,12 @@ Limitations
 
 - Only the comparator, the ready detector and the sampling switches are drawn. The DAC is
   simulated from its schematic with estimated wiring. The logic is simulated from the OpenROAD
-  flow's final netlist on the kit's SPICE cells with each net's extracted capacitance, but its
-  routed layout is not yet assembled with the drawn cells.
-- With the kit's own layouts of the flip-flops and buffers extracted, the first conversion
-  after reset loaded no CODE in one earlier run; the cause is not isolated, and the case
-  stands in the project's pending list (``kit_cells_extracted``).
+  flow's final netlist, its kit cells extracted from the kit's own layouts and each net with its
+  extracted capacitance, but its routed layout is not yet assembled with the drawn cells.
 - At ff, 1.98 V, 85 C with capacitors high, a crossing outside the sign-off corners, the
   sampling switch puts 2.018 V across its X node and the bootstrap capacitor's bottom plate,
   over 1.98 V (``switch_stress_crossing``).
 - Comparator noise is an estimate from ``.noise``; ngspice has no periodic noise analysis.
   The model draws it at every decision.
-- The whole CI run takes about an hour on 8 cores against the 30 minutes aimed at
-  (``ci_time``).
+- The whole CI run takes 45 minutes on 8 cores against the 30 minutes aimed at
+  (``ci_time``, CI of 308eafe).

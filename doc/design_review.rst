@@ -4,7 +4,9 @@ Design review
 The plan went through a design review before design work, on the requirements, the locked
 limits and the plan alone. Its cases were worked by hand, with no simulation. A second review
 of the plan added two cases (S1 and S2 below), and a review of the first circuit, worked from
-its netlists, logic and benches, added R10 to R15. Each case that held is listed here with the
+its netlists, logic and benches, added R10 to R15. A review of the whole converter, from its
+netlists, layouts, logs and short runs, added R16 to R25, and a review of the plan beyond the
+specification added R26 to R28. Each case that held is listed here with the
 change it caused and the run that now covers it. Benches are named as in
 ``signoff/bukrin.toml`` and figures as ``bench.figure``.
 
@@ -160,3 +162,88 @@ change it caused and the run that now covers it. Benches are named as in
        ``dac_hold`` through TEST_OUT. In the routed logic the ``flow`` bench times CODE and
        TEST_OUT against DONE at the slow and fast libraries, one mode at a time, within
        ``flow.setup_slack_ns``.
+   * - R16
+     - The CODE strobe was one nor3_1 on eleven flip-flop clocks. With the kit's flip-flops drawn
+       it peaked at 64% of VDD at ss_cold, and the first conversion after reset loaded no CODE.
+     - Serious
+     - The converter simulates the flow's final netlist, whose strobe drivers are taken to their
+       largest drive (``code_strobe`` a nor4_4 on 10 fF), and every kit cell of the logic, the
+       fixtures and the block benches is simulated from the kit's own layout, extracted. The
+       gate-level bench holds SETTLED high until START rises, as the converter does.
+     - ``logic_gates`` prints ``strobe_level`` and ``strobe_edge_ns`` of both result strobes, with
+       project rows at ss_cold (at least 90% of VDD, 10 to 90% edge under 1.5 ns): 100% and
+       1.238 ns for CODE, 0.507 ns for TEST_OUT in the CI of 308eafe (the whole ``.ci/run`` on a
+       clean clone), on the flow's netlist with the kit cells drawn. In the same run ``transfer``
+       at tt gave 1.07 LSB, ``logic_gates`` no error at tt, ss_cold and ff_hot, and every
+       accuracy corner 32 completed conversions, the first after reset among them.
+   * - R17
+     - The converter simulated Yosys's netlist, while the flow timed another netlist with other
+       strobe drivers and another DONE path.
+     - Serious
+     - ``make`` runs the stock flow once, and ``scripts/logic_netlist.py`` writes its
+       ``6_final.v`` as kit-cell SPICE with each net's capacitance from the flow's own SPEF. The
+       ``flow`` bench reports on that same run.
+     - ``tests/test_logic_netlist.py`` (SPEF units, names, missing and unknown nets). The
+       ``accuracy`` bench at every corner and ``logic_gates`` at tt, ss_cold and ff_hot on that
+       netlist, every row met in the CI of 308eafe; ``flow.setup_slack_ns`` 0.300 ns and
+       ``flow.hold_slack_ns`` 0.319 ns on the same routed design.
+   * - R18
+     - CODE and TEST_OUT led DONE by 0.11 to 0.17 ns, less than a receiving register's setup
+       time, and the flow allowed zero setup at the receiver.
+     - Serious
+     - DONE comes from a chain of three flip-flops clocked by the result flags, so three
+       clock-to-output delays, which track the corner as the result registers do, follow CODE.
+       One flip-flop left 0.19 ns at ff_hot. The flow's output delay is a receiver's setup plus
+       skew (0.45 ns at the slow library, 0.2 ns at the fast one).
+     - ``accuracy.done_after_result_ns`` with project rows ``done_setup_fast`` (at least 0.3 ns at
+       tt and ff_hot) and ``done_setup_slow`` (at least 0.6 ns at ss_cold and ss_hot), and
+       ``dac_hold.done_after_result_ns`` with ``done_setup_test`` at tt. In the CI of 308eafe:
+       1.178 ns at tt, 2.019 ns at ss_cold, 1.961 ns at ss_hot, 0.849 ns at ff_hot, and 1.221 ns
+       after TEST_OUT at tt.
+   * - R19
+     - The flow never checked READY's high time or the strobe's gating, and took SETTLED's fall at
+       OUTP's edge.
+     - Moderate
+     - The flow prints the worst minimum-pulse-width slack. The hold exceptions between the
+       comparator clocks start from their registers, because OpenSTA drops the pulse-width checks
+       of a clock named after ``-from``. The strobe gates get a data check against SETTLED, and
+       SETTLED falls at the ready detector's measured delay (0.6 ns fast, 0.9 ns slow).
+     - ``flow.pulse_width_slack_ns`` with project row ``flow_pulse_width``; a scratch copy of the
+       constraints with a 0.05 ns decision high time gave -0.97 ns (slow) and -0.38 ns (fast).
+       ``comparator_timing.settled_fall_ns`` with rows ``flow_settled_fall_fast`` and
+       ``flow_settled_fall_slow``. In the CI of 308eafe the pulse-width slack is 0.150 ns and
+       SETTLED falls 0.417 to 0.570 ns after OUTP at tt and ff_hot and 0.857 to 0.875 ns at
+       ss_cold and ss_hot.
+   * - R24
+     - The HOLD delay figure took the largest delay over the input levels, while its rows are
+       lower bounds.
+     - Moderate
+     - ``hold_delay_s`` is the least over the six levels.
+     - ``tests/test_characterise.py``; ``accuracy.hold_delay_ns`` against ``flow_hold_delay_fast``
+       and ``flow_hold_delay_slow`` at every corner: 1.273, 2.096, 1.890 and 0.857 ns at tt,
+       ss_cold, ss_hot and ff_hot in the CI of 308eafe.
+   * - R26
+     - CI could not reach 30 minutes if the cost cut covered only the landed rows.
+     - Serious
+     - The check was profiled and the cost of a converter run cut where it could be measured:
+       huge pages for the ngspice heap, transfer in two parts side by side, the accuracy bench's
+       search beside its longer half, and six converter jobs at once. The step limit, the
+       integration method and the included cells were measured and left, since none saved
+       time.
+     - The README's CPU section, with the CI of 308eafe: 45.4 minutes on 8 cores, 70 to 75 CPU
+       seconds a conversion. The 30-minute aim and the 40 CPU seconds a conversion are not met,
+       and ``ci_time`` stays in ``signoff/pending``.
+   * - R27
+     - A 0.3 ns DONE margin is below a receiver's setup time at the slow corners.
+     - Moderate
+     - As R18, with 0.6 ns at ss_cold and ss_hot.
+     - ``done_setup_slow`` at ss_cold and ss_hot.
+   * - R28
+     - The flow's final netlist lists its ports alphabetically, while every instance of the
+       logic is positional in the RTL's order.
+     - Moderate
+     - The netlister writes the ports in the RTL's declared order and checks each by name,
+       direction and width.
+     - ``tests/test_logic_netlist.py``: the alphabetical netlist comes out in RTL order, and a
+       swapped port list, a renamed port and a width mismatch each fail. ``logic_gates`` at tt on
+       the flow's netlist, no error in the CI of 308eafe.

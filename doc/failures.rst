@@ -205,10 +205,49 @@ CI
   accuracy bench now runs the two halves of its sequence side by side and then its mid-scale
   search beside the block runs, and dac_hold searches two transitions at a time.
 
+Logic as routed
+---------------
+
+* **Slow CODE strobe in the synthesised netlist.** Yosys's nor3_1 on eleven flip-flop clocks
+  gave a 10 to 90% edge of 2.93 ns at ss_cold, and DONE rose about 0.15 ns before the strobe
+  reached 90% of VDD (``odd_code`` at tt). This is also why the first conversion after reset
+  loaded no CODE once the kit's flip-flops were drawn. The converter now simulates the flow's
+  final netlist, whose strobe driver is a nor4_4: 1.24 ns at ss_cold.
+* **The gate-level bench cut the strobe short.** ``logic_gates`` dropped SETTLED 2 ns after the
+  tenth decision, where the converter holds it until START rises, so a slow strobe was cut off
+  at 64% of VDD. SETTLED now stays high until START rises.
+* **A comparison in a deck wrote a file.** ``let code = level > half`` made ngspice redirect its
+  output to a file named ``half``, and TEST_OUT read as 1.6037. The deck compares with ``gt``.
+* **A test-mode window after the run's end.** The window started at 900 ns in an 860 ns run, and
+  signoff flagged the exactly-zero figure. The window starts at 800 ns.
+* **DONE too close to CODE.** One flip-flop after the result flags left 0.19 ns at ff_hot and
+  0.52 ns at ss_cold (``logic_gates``), since a dfrtp_1 answers in about 0.15 ns at ff_hot.
+  DONE now follows a chain of three flip-flops: 0.49 ns at ff_hot and 1.08 ns at ss_cold in
+  the accuracy bench.
+* **Pulse-width checks silently dropped.** A hold exception that names a clock, or its source
+  port, after ``-from`` made OpenSTA skip every minimum-pulse-width check of that clock, so a
+  0.05 ns decision high time showed no violation. The exceptions between the comparator clocks
+  now start from their registers. START keeps its port there, because the removal checks from
+  START through the clear came back without it (-0.65 ns), so START's own pulse widths stay
+  unchecked.
+* **Data check on the wrong edge.** ``set_data_check`` paired SETTLED's rise with the next
+  period's decision (-5.18 ns). A ``set_multicycle_path -setup 1`` to each checked pin pairs the
+  right edges. OpenSTA warns that the pin is not a valid endpoint (STA-1551) and applies it.
+
+CPU time
+--------
+
+* **A profiling run without one thread.** A deck run outside signoff had no start-up file with
+  ``num_threads=1`` and took 301 CPU seconds against 131 s. Every timed run now sets it, as
+  signoff's own start-up file does.
+* **A conversion costs more than the earlier figure.** The 26 CPU seconds a conversion taken
+  earlier from four conversions outside CI could not be repeated. The accuracy sequence cost
+  66.7 s a conversion at tt with five to nine runs on the machine, and the kit cells drawn add
+  about 20% (``odd_code`` at tt on 2df568a, 100 s of analysis against 84 s with the kit's SPICE
+  cells, the two run side by side). The cut therefore does not reach 40 s a conversion.
+
 Open
 ----
 
-* **First conversion after reset with the kit's flip-flops extracted.** With dfrtp_1, inv_1 and
-  buf_2 taken from the kit's layouts, the first conversion after reset loaded no CODE in
-  ``transfer`` at tt and in ``logic_gates`` at ss_cold. The cause is not isolated yet; the kit
-  cells stay SPICE and the case stands in ``signoff/pending``.
+* **CI time.** The whole check still takes longer than 30 minutes on 8 cores (README, CPU
+  time); ``ci_time`` stays in ``signoff/pending``.

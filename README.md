@@ -31,8 +31,9 @@ rising edge. Both hold until the next conversion ends.
 ![One conversion at tt](doc/conversion_tt.png)
 
 The figure is the third conversion of the accuracy bench at tt (+0.9 V, code 982) in the whole
-`.ci/run` of commit 71ea6b0, with the comparator, ready detector and switches extracted, drawn by
-`scripts/plot_conversion.py` from that run's waveform table.
+`.ci/run` of commit 308eafe, with the comparator, ready detector, switches and kit cells
+extracted and the logic as routed, drawn by `scripts/plot_conversion.py` from that run's waveform
+table. DONE rises about 87 ns after the sample edge.
 
 ## Results
 
@@ -51,59 +52,69 @@ Rows with samples give the worst of their 30 fixed-seed mismatch samples. The no
 estimate from .noise, as ngspice has no periodic noise analysis.
 
 <!-- results table: begin -->
-Written by `scripts/results_table.py` from the values that signoff judged in the whole `.ci/run` of commit 71ea6b0 on a clean clone with an empty HOME (63 minutes on 8 cores).
+Written by `scripts/results_table.py` from the values that signoff judged in the whole `.ci/run` of commit 308eafe on a clean clone with an empty HOME (45 minutes on 8 cores).
 
 `signoff/bukrin.toml`
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
 | accuracy_spread | `accuracy.spread_lsb` | ≤ 1 LSB | 0 | 1 | 0 | 0 | schematic |
-| gain_error | `accuracy.gain_error_pct` | ≤ 3 % | 2.105 | 1.78 | 1.671 | 2.539 | schematic |
+| gain_error | `accuracy.gain_error_pct` | ≤ 3 % | 2.105 | 1.834 | 1.671 | 2.539 | schematic |
 | completed | `accuracy.completed` | ≥ 32 conversions | 32 | 32 | 32 | 32 | schematic |
-| settling | `settling.error_mv` | ≤ 0.98 mV | 0.0031 | 0.0065 | 0.0077 | 0.0022 | schematic |
-| last_bit | `accuracy.last_bit_ns` | ≤ 170 ns |  | 114 | 113.9 |  | schematic |
-| offset | `offset.offset_mv` | ≤ 12 mV | 3.875 |  |  |  | schematic |
-| dac_hold | `dac_hold.max_diff_lsb` | ≤ 1 LSB | 0.25 |  |  |  | schematic |
-| power | `accuracy.power_uw` | ≤ 160 uW | 81.62 |  |  |  | schematic |
+| settling | `settling.error_mv` | ≤ 0.98 mV | 0.0035 | 0.0068 | 0.0068 | 0.007 | schematic |
+| last_bit | `accuracy.last_bit_ns` | ≤ 170 ns |  | 125 | 117 |  | schematic |
+| offset | `offset.offset_mv` | ≤ 12 mV | 3.875 |  |  |  | configured |
+| dac_hold | `dac_hold.max_diff_lsb` | ≤ 1 LSB | 0 |  |  |  | schematic |
+| power | `accuracy.power_uw` | ≤ 160 uW | 104.9 |  |  |  | schematic |
 | transfer | `transfer.inl_lsb` | ≤ 2 LSB | 1.071 |  |  |  | schematic |
-| comparator_noise | `noise.vn_mv` | ≤ 0.5 mV rms, stretch | 0.2561 | 0.2922 | 0.2746 | 0.3096 | schematic |
-| sndr | `model.sndr_db` | ≥ 56 dB | 59.86 | 59.85 | 59.9 | 59.2 | schematic |
-| sndr_stretch | `model.sndr_db` | ≥ 58.5 dB, stretch | 59.86 | 59.85 | 59.9 | 59.2 | schematic |
+| comparator_noise | `noise.vn_mv` | ≤ 0.5 mV rms, stretch | 0.2561 | 0.2922 | 0.2746 | 0.3096 | configured |
+| sndr | `model.sndr_db` | ≥ 56 dB | 60.09 | 59.65 | 59.97 | 59.72 | schematic |
+| sndr_stretch | `model.sndr_db` | ≥ 58.5 dB, stretch | 60.09 | 59.65 | 59.97 | 59.72 | schematic |
 | agreement | `accuracy.model_error_lsb` | ≤ 1 LSB | 1 | 1 | 1 | 1 | schematic |
 | logic_bench | `logic.failures` | ≤ 0 | 0 |  |  |  | configured |
 | logic_reset | `logic.unknown_outputs` | ≤ 0 | 0 |  |  |  | configured |
-| flow_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.0752 |  |  |  | configured |
-| flow_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.3162 |  |  |  | configured |
+| flow_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.2998 |  |  |  | configured |
+| flow_hold | `flow.hold_slack_ns` | ≥ 0 ns | 0.319 |  |  |  | configured |
 | flow_route | `flow.route_violations` | ≤ 0 | 0 |  |  |  | configured |
 | odd_code | `odd_code.code0` | ≥ 1 |  | 1 |  | 1 | schematic |
 | mode_change_firings | `mode_change.ready_pulses` | ≥ 1 and ≤ 1 | 1 |  |  |  | schematic |
 | mode_change_done | `mode_change.done_held` | ≥ 1 | 1 |  |  |  | schematic |
-| dac_step | `dac_step.settle_ns` | ≤ 3 ns |  | 2.351 |  | 1.325 | schematic |
-| dac_dnl | `dac_weights.dnl_lsb` | ≤ 0.5 LSB | 0.1163 | 0.0917 | 0.1112 | 0.24 | schematic |
-| dac_dnl_mismatch | `dac_weights.dnl_lsb` | ≤ 0.5 LSB | 0.2145 |  |  |  | schematic |
-| switch_offset | `dac_weights.switch_offset_mv` | ≤ 1 mV | 0.3547 |  |  |  | schematic |
+| dac_step | `dac_step.settle_ns` | ≤ 3 ns |  | 2.354 |  | 1.327 | schematic |
+| dac_dnl | `dac_weights.dnl_lsb` | ≤ 0.5 LSB | 0.0955 | 0.1315 | 0.1012 | 0.1883 | schematic |
+| dac_dnl_mismatch | `dac_weights.dnl_lsb` | ≤ 0.5 LSB | 0.219 |  |  |  | schematic |
+| switch_offset | `dac_weights.switch_offset_mv` | ≤ 1 mV | 0.3496 |  |  |  | schematic |
 | code_mismatches | `accuracy.code_mismatches` | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
 | mid_done | `accuracy.mid_done` | ≥ 1 | 1 | 1 | 1 | 1 | schematic |
-| mid_code | `accuracy.mid_code` | ≥ 511 and ≤ 512 | 511 | 511 | 512 | 511 | schematic |
+| mid_code | `accuracy.mid_code` | ≥ 511 and ≤ 512 | 511 | 511 | 511 | 511 | schematic |
 | mid_code_mismatches | `accuracy.mid_code_mismatches` | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
 | both_fired | `accuracy.both_fired` | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
-| dac_margin | `accuracy.dac_margin_ns` | ≥ 0.5 ns | 2.664 | 3.806 | 3.994 | 1.893 | schematic |
-| logic_gates | `logic_gates.code_errors` | ≤ 0 | 0 | 0 |  | 0 | schematic |
-| switch_ron | `switch.ron_ohm` | ≤ 200 ohm |  | 146.2 | 174.4 |  | schematic |
-| switch_vgs | `switch.vgs_max_v` | ≤ 1.98 V | 1.575 | 1.448 | 1.455 | 1.712 | schematic |
-| switch_droop | `switch.droop_lsb` | ≤ 0.1 LSB |  |  |  | 0.06502 | schematic |
-| decision_time | `comparator_timing.decision_1mv_ns` | ≤ 4 ns |  | 3.474 | 3.692 |  | schematic |
-| settling_delay | `comparator_timing.td_ns` | ≤ 6.6 ns |  | 6.156 |  |  | schematic |
-| settling_cover_fast | `comparator_timing.td_ns` | ≥ 2 ns |  |  |  | 3.139 | schematic |
-| settling_cover_slow | `comparator_timing.td_ns` | ≥ 3.5 ns |  | 6.156 |  |  | schematic |
-| flow_ready_high_fast | `accuracy.ready_high_min_ns` | ≥ 0.6 ns | 0.875 |  |  | 0.614 | schematic |
-| flow_ready_high_slow | `accuracy.ready_high_min_ns` | ≥ 1.25 ns |  | 1.378 | 1.29 |  | schematic |
-| flow_bit_fast | `accuracy.ready_period_min_ns` | ≥ 5 ns | 6.674 |  |  | 5.147 | schematic |
-| flow_bit_slow | `accuracy.ready_period_min_ns` | ≥ 9.5 ns |  | 9.784 | 9.842 |  | schematic |
-| flow_hold_delay_fast | `accuracy.hold_delay_ns` | ≥ 0.8 ns | 1.22 |  |  | 0.834 | schematic |
-| flow_hold_delay_slow | `accuracy.hold_delay_ns` | ≥ 1.8 ns |  | 2.089 | 1.832 |  | schematic |
-| flow_td_slow | `comparator_timing.td_ns` | ≥ 5 ns |  | 6.156 | 6.175 |  | schematic |
-| flow_dac_step_fast | `dac_step.settle_ns` | ≤ 1.5 ns |  |  |  | 1.325 | schematic |
+| done_setup_fast | `accuracy.done_after_result_ns` | ≥ 0.3 ns | 1.178 |  |  | 0.849 | schematic |
+| done_setup_slow | `accuracy.done_after_result_ns` | ≥ 0.6 ns |  | 2.019 | 1.961 |  | schematic |
+| done_setup_test | `dac_hold.done_after_result_ns` | ≥ 0.3 ns | 1.221 |  |  |  | schematic |
+| dac_margin | `accuracy.dac_margin_ns` | ≥ 0.5 ns | 3.216 | 4.783 | 4.785 | 2.206 | schematic |
+| logic_gates | `logic_gates.code_errors` | ≤ 0 | 0 | 0 |  | 0 | configured |
+| strobe_level | `logic_gates.strobe_peak_share` | ≥ 0.9 |  | 1 |  |  | configured |
+| strobe_edge | `logic_gates.strobe_edge_ns` | ≤ 1.5 ns |  | 1.238 |  |  | configured |
+| test_strobe_level | `logic_gates.test_strobe_peak_share` | ≥ 0.9 |  | 1 |  |  | configured |
+| test_strobe_edge | `logic_gates.test_strobe_edge_ns` | ≤ 1.5 ns |  | 0.5067 |  |  | configured |
+| switch_ron | `switch.ron_ohm` | ≤ 200 ohm |  | 146.2 | 174.4 |  | configured |
+| switch_vgs | `switch.vgs_max_v` | ≤ 1.98 V | 1.575 | 1.448 | 1.455 | 1.712 | configured |
+| switch_droop | `switch.droop_lsb` | ≤ 0.1 LSB |  |  |  | 0.06502 | configured |
+| decision_time | `comparator_timing.decision_1mv_ns` | ≤ 4 ns |  | 3.53 | 3.754 |  | configured |
+| settling_delay | `comparator_timing.td_ns` | ≤ 6.6 ns |  | 6.152 |  |  | configured |
+| settling_cover_fast | `comparator_timing.td_ns` | ≥ 2 ns |  |  |  | 3.137 | configured |
+| settling_cover_slow | `comparator_timing.td_ns` | ≥ 3.5 ns |  | 6.152 |  |  | configured |
+| flow_pulse_width | `flow.pulse_width_slack_ns` | ≥ 0 ns | 0.1495 |  |  |  | configured |
+| flow_settled_fall_fast | `comparator_timing.settled_fall_ns` | ≤ 0.6 ns | 0.5695 |  |  | 0.4166 | configured |
+| flow_settled_fall_slow | `comparator_timing.settled_fall_ns` | ≤ 0.9 ns |  | 0.8567 | 0.8748 |  | configured |
+| flow_ready_high_fast | `accuracy.ready_high_min_ns` | ≥ 0.6 ns | 0.924 |  |  | 0.656 | schematic |
+| flow_ready_high_slow | `accuracy.ready_high_min_ns` | ≥ 1.25 ns |  | 1.435 | 1.354 |  | schematic |
+| flow_bit_fast | `accuracy.ready_period_min_ns` | ≥ 5 ns | 6.878 |  |  | 5.294 | schematic |
+| flow_bit_slow | `accuracy.ready_period_min_ns` | ≥ 9.5 ns |  | 10.09 | 10.16 |  | schematic |
+| flow_hold_delay_fast | `accuracy.hold_delay_ns` | ≥ 0.8 ns | 1.273 |  |  | 0.857 | schematic |
+| flow_hold_delay_slow | `accuracy.hold_delay_ns` | ≥ 1.8 ns |  | 2.096 | 1.89 |  | schematic |
+| flow_td_slow | `comparator_timing.td_ns` | ≥ 5 ns |  | 6.152 | 6.172 |  | configured |
+| flow_dac_step_fast | `dac_step.settle_ns` | ≤ 1.5 ns |  |  |  | 1.327 | schematic |
 
 `signoff/comparator.toml`
 
@@ -131,66 +142,89 @@ agreement row compares it with the transistors on all 33 conversions of the accu
 take (READY's shortest high time and period, HOLD's delay, TD and the DAC's settling) at the
 corners they stand for. The gain error is the attenuation of the DAC steps by the top-plate
 parasitic, mostly the comparator's input pair and the wiring. What stays open is listed in
-`signoff/pending`: the CI time, a stress crossing of the switch outside the sign-off corners,
-and the kit's flip-flops extracted in the converter.
+`signoff/pending`: the CI time and a stress crossing of the switch outside the sign-off corners.
 
 ## CPU time
 
-The whole `.ci/run` of commit 71ea6b0 on a clean clone took 63 minutes on 8 cores, against the
-30 minutes we aim at, so `ci_time` stays in `signoff/pending`. The command benches measure the
-CPU time of their own ngspice runs. In that run a conversion of the accuracy sequence cost 71 CPU
-seconds at tt and about 97 at ss_cold, where we measured 67 s at tt with five to eight runs on
-the machine (below).
+The whole `.ci/run` of commit 308eafe on a clean clone, with an empty HOME, took 45.4 minutes on
+8 cores against the 30 minutes we aim at, so `ci_time` stays in `signoff/pending`. The earlier run
+of 71ea6b0 took 63 minutes. A conversion of the accuracy sequence cost 73.1 CPU seconds at tt in
+that run (`cpu_sequence_s` 2411.8 for 33 conversions), 74.7 s at ss_cold, 70.4 s at ss_hot and
+71.9 s at ff_hot, against the 40 s that the 64-channel range and the drawn DAC need. It is not
+cheaper than before, because the same run now simulates the routed logic with the kit cells
+drawn, which alone costs about 20% more (below).
 
-A converter run holds 1.4 GB. Each sky130 transistor is a kit subcircuit with its own copy of
-the binned models, about 1 MB a device (201 nfet_01v8 take 220 MB, one takes 21 MB). Parsing and
-subcircuit expansion take about 11 s a run. Of the transient, loading the devices takes 73%,
+### Where the time goes
+
+A converter run holds about 1.4 GB. Each sky130 transistor is a kit subcircuit with its own copy
+of the binned models, about 1 MB a device (201 nfet_01v8 take 220 MB, one takes 21 MB). Parsing
+and subcircuit expansion take about 11 s a run. Of the transient, loading the devices takes 73%,
 factoring 13% and solving 3%. A conversion takes about 930 accepted time points in the 120 ns
 after its sample edge and about 150 in its track and idle time. In two conversions the truncation
-error test rejected 912 time points against 2,155 accepted. With `itl4 = 30` the time points are exactly the same, so none
-of the rejections is a failed Newton iteration.
+error test rejected 912 time points against 2,155 accepted. With `itl4 = 30` the time points are
+exactly the same, so none of the rejections is a failed Newton iteration. These figures are from
+our own two-conversion deck at tt on the extracted core with the synthesised logic.
 
 ### How the check runs
 
-`signoff run` runs eight jobs at once unless told otherwise, takes them in the order of the
-rows with the corners of a bench together, and runs no bench that no row reads (so `levels`
-never runs in CI). At commit 71ea6b0 the four accuracy corners and the four settling corners
-started together, 12 converter runs, and each accuracy corner then ran its mid-scale search
-beside three block decks. `make check` now runs `signoff/bukrin.toml` with four jobs and the other
-configurations with eight. The converter benches (accuracy, dac_hold, transfer and levels) run
-at most two converter runs each, so the check holds at most 8 converter runs, about 11 GB.
+`signoff run` runs eight jobs at once unless told otherwise, takes them in the order of the rows
+with the corners of a bench together, and runs no bench that no row reads (so `levels` never runs
+in CI). `make check` runs `signoff/bukrin.toml` with six jobs and the other configurations with
+eight. The command benches (accuracy, dac_hold, transfer) run two converter runs each.
+
+A sampler beside the run of 308eafe counted the ngspice processes and their memory every 10 s.
+It is not part of the project. Over the 43 minutes from the first ngspice run to the last, 9.5
+runs stood at once on average, at most 16 for about a minute while the model's block runs started,
+and the machine used at most 19.2 GB of its 23 GB.
+
+| Minutes into the run | ngspice runs at once | Benches |
+|---|---|---|
+| 0 to 2.2 | 0 | tools, unit tests, the OpenROAD flow (about 100 s on two cores) |
+| 2.2 to 13 | 6 to 10 | accuracy at four corners, settling, offset (30 samples) |
+| 13 to 30 | 12 | accuracy, dac_hold and transfer, two runs each |
+| 30 to 39 | 7 to 12 | the end of accuracy and dac_hold, model, odd_code, dac_weights and the block benches |
+| 39 to 43 | 3 | logic_gates at three corners |
+| 43 to 45.4 | 0 to 4 | the planted faults (99 s), then the comparator, ready detector and switch configurations |
+
+| Bench | Elapsed in CI | CPU | Measure |
+|---|---|---|---|
+| accuracy, four corners side by side | 36.6 min | 2325 to 2464 s of sequence, 342 to 450 s of search | `cpu_sequence_s`, `cpu_search_s` |
+| dac_hold at tt, 58 runs | 26.9 min | 2246.8 s | `cpu_s` |
+| transfer at tt, 16 conversions in two runs | 14.7 min | 1200.6 s | `cpu_s` |
+| logic_gates, three corners | 4.1 min | 729 s of analysis | ngspice's analysis time |
+| settling, four corners | 3.6 min | | elapsed |
+| model, four corners and the planted SNDR fault | 14.8 min | | elapsed |
+
+The accuracy bench is the longest path: its four corners ran from 2.2 to 38.8 minutes. Together
+with the benches that ran beside it, the check used about 410 run-minutes of ngspice, so at a full
+eight runs it needs about 51 minutes of cores however the jobs are ordered. Only a cheaper
+conversion will bring it to 30 minutes.
 
 ### Measured changes
 
-Figures are CPU times of our own runs on the extracted core, with five to eight ngspice runs on
+Figures are CPU times of our own runs on the extracted core, with five to nine ngspice runs on
 the machine. The two sides of a row ran at the same time unless noted.
 
 | Change | Before | After | Runs |
 |---|---|---|---|
 | `GLIBC_TUNABLES=glibc.malloc.hugetlb=1` (huge pages for the ngspice heap), set by `make` | 131.7 s tt, 165.8 s ss_cold, 145.3 s ff_hot, 130.9 s ss_hot | 121.1 s, 149.6 s, 135.1 s, 130.2 s | the accuracy deck with two conversions, the ss_hot pair one after the other; the waveforms are the same byte for byte at all four corners |
-| transfer as two runs side by side, the second primed with the level before it | 1039 s CPU and 17.4 min for 15 conversions in one run | 964 s CPU and 8.1 min for 16 conversions | `signoff sim ... transfer --corner tt`; the same 15 codes and INL, conversion times within 0.08 ns |
-| `make check` runs the converter configuration with four jobs | 12 converter runs at the start | at most 8 | from the order of the rows and the benches' own limits; not yet timed in a whole CI |
+| transfer as two runs side by side, the second primed with the level before it | 1039 s CPU and 17.4 min for 15 conversions in one run | 964 s CPU and 8.1 min for 16 conversions | `signoff sim ... transfer --corner tt` on e7c2f92 and 247ef13; the same 15 codes and INL, conversion times within 0.08 ns |
+| the accuracy bench's mid-scale search beside its longer half, the other half after it, the block runs last | the second slot idle through the search, about 6 CPU minutes a corner | both slots busy | 25.3 min for the bench at tt; every code of the sequence and the mid-scale conversion the same at tt |
+| `make check` runs the converter configuration with six jobs | 12 converter runs at the start of the 71ea6b0 run, beside the block runs | at most 12 converter runs, 19.2 GB | the CI run of 308eafe |
+| the logic's gate-level bench at a 50 ps step only where the strobes rise, 0.5 ns elsewhere | 551.7 s of analysis at a uniform 0.1 ns step | 309.7 s, every figure the same to four digits | `logic_gates` at ss_cold on 9526845 |
+| the kit cells drawn from their layouts (a cost, not a saving) | 83.7 s of analysis with the kit's SPICE cells | 100.3 s | `odd_code` at tt on 2df568a, one conversion, the two run side by side |
 
 We kept the time step, the options and the decks as they were, because nothing else that we
 measured on the same two-conversion deck at tt saved time: a step limit of 1 ns, 0.5 ns or 5 ns
 in place of 2 ns (125.0, 127.5 and 150.9 s against 120.1 s and 151.9 s in their batches),
 `method = gear` (189.5 s, with 1,335 rejected points against 912), and only the 22 kit cells
 that the converter uses in place of the whole cell file (the same waveform, 131.2 s against
-130.8 s). The accuracy bench now runs its mid-scale search beside the longer half of the sequence and the
-other half after the search, with the block runs behind the longer half. At tt the bench took
-25.3 min, about what the former order takes by the times of its parts (19.0 min for the longer
-half, then 6.1 CPU minutes of search alone). What it saves is the second slot, which the former
-order left idle through the search, about 6 core-minutes a corner that four jobs cannot lend.
-
-| Bench | CPU | Elapsed | Run |
-|---|---|---|---|
-| accuracy sequence at tt, 33 conversions in two runs | 2201.6 s (66.7 s a conversion) | 19.0 min for the longer half | the bench's sequence decks, two at a time |
-| accuracy mid-scale search and conversion at tt | 363.9 s | | the bench's search decks, one at a time |
-| accuracy at ss_cold, huge pages | 2252.1 s of sequence (68.2 s a conversion), 330.5 s of search | 23.8 min for the bench | the bench in its present order |
-| transfer at tt, 16 conversions in two runs | 964.3 s | 8.1 min | `signoff sim` |
-| settling at tt | 92.7 s | 1.5 min | `signoff sim` |
-| mode_change at tt | 28.5 s | 0.5 min | `signoff sim` |
-| `signoff run -j 1` of comparator, ready_detector and sample_switch | 116, 16 and 19 s | 1.9, 0.2 and 0.3 min | one run each, all passed |
+130.8 s). The operating point takes 77 of 14,024 iterations, and the lead before the first
+sample about 5% of the time points, which it needs to charge the bootstrap capacitors. No run of
+dac_hold repeats another's stimulus, since its start conversion and bracket ends lie at
+different levels. The codes of the accuracy sequence were compared at tt only in full runs; at
+ss_cold, ss_hot and ff_hot the sequence decks written before and after the changes are the same
+byte for byte, and ngspice gave the same waveform for the same deck under different loads.
 
 ## Real-number model
 
