@@ -1,4 +1,5 @@
 Bukrin sample switch bench
+.include $ROOT/spice/sample_switch_well.spice
 
 * SUPPLIES AND REFERENCE LEVELS
 VDD vdd 0 {vdd}
@@ -6,10 +7,11 @@ VDDS vdds 0 {vdd}
 VHALF half 0 {vdd/2}
 VLOW low 0 {vcm-vref/2}
 VREFS refs 0 {vref}
-.param steps=1 offset=0 iforce=0
+.param steps=1 offset=0 iforce=0 lead=20n track=60n period=250n
 
 * TRACK THROUGH THE CHIP BUFFER
-VSTART start 0 pulse(0 {vdd} 20n 1n 1n 59n 250n)
+* TRACK stays low for a lead first, so the bootstrap capacitor charges before the switch closes.
+VSTART start 0 pulse(0 {vdd} {lead} 1n 1n {track-1n} {period})
 XBUF start 0 0 vdd vdd track sky130_fd_sc_hd__buf_2
 
 * INPUT
@@ -22,28 +24,31 @@ VSTEP src mid pwl(0 {-steps*vref/2} 135n {-steps*vref/2} 136n {steps*vref/2}
 XRS src vin sky130_fd_pr__res_generic_po W=1 L=9.8 mult=1
 
 * SWITCH UNDER TEST
-XDUT vin top track hold vdds 0 sample_switch
+XDUT vin top track hold vdds 0 sample_switch_well
 
 * LOADS
 XDAC top bottom sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=512 mult=512
 VBOTTOM bottom 0 {vcm}
 * Estimated top-plate wiring
 CWIRE top 0 30f
-XAND hold vdd 0 0 vdd vdd ready sky130_fd_sc_hd__and2_1
-IFORCE 0 top pwl(0 0 40n 0 41n {iforce})
+* The two gates of the sequencer that HOLD drives, with their wires
+XHOLD0 vdd hold vdd vdd 0 0 vdd vdd hold_out0 sky130_fd_sc_hd__and4_1
+XHOLD1 vdd hold vdd vdd 0 0 vdd vdd hold_out1 sky130_fd_sc_hd__and4_1
+CHOLD hold 0 10f
+IFORCE 0 top pwl(0 0 {lead+20n} 0 {lead+21n} {iforce})
 
 .control
 save v(vin) v(top) v(src) v(track) v(hold) v(half) v(low) v(refs) v(vdds) i(vdds)
-save v(xdut.g) v(xdut.bst) v(xdut.bot) v(xdut.x) v(xdut.p) v(xdut.trackb)
+save v(xdut.xswitch.g) v(xdut.bst) v(xdut.xswitch.bot) v(xdut.xswitch.x) v(xdut.xswitch.p) v(xdut.xswitch.trackb)
 tran 10p 1270n
 
 * GATE STRESS
-let g = v(xdut.g)
+let g = v(xdut.xswitch.g)
 let bst = v(xdut.bst)
-let bot = v(xdut.bot)
-let x = v(xdut.x)
-let p = v(xdut.p)
-let tb = v(xdut.trackb)
+let bot = v(xdut.xswitch.bot)
+let x = v(xdut.xswitch.x)
+let p = v(xdut.xswitch.p)
+let tb = v(xdut.xswitch.trackb)
 let vgs_max = vecmax(abs(g - v(vin)))
 let vgs_top = vecmax(abs(g - v(top)))
 if vgs_top > vgs_max
@@ -115,7 +120,7 @@ while k < 6
   let gate_low = 0
   meas tran fall when v(track)=v(half) fall=$&k
   meas tran rise when v(hold)=v(half) rise=$&k
-  meas tran gate_low when v(xdut.g)=v(low) fall=$&k
+  meas tran gate_low when v(xdut.xswitch.g)=v(low) fall=$&k
   if fall = 0 | rise = 0 | gate_low = 0
     echo "hold_ns = failed"
   end
@@ -163,9 +168,10 @@ meas tran supply avg i(vdds) from=250n to=1250n
 let power_uw = -supply * v(half)[0] * 2 * 1e6
 echo "power_uw = $&power_uw"
 
-* ON-RESISTANCE
-* A forced 50 uA flows from the top plate back to the source while the switch is closed,
-* at six input levels from 0.4 to 1.4 V.
+* ON-RESISTANCE AND HOLD DELAY
+* A forced 50 uA flows from the top plate back to the source while the switch is closed, at six
+* input levels from 0.4 to 1.4 V. The drop is read 2 ns before TRACK falls, and the same run gives
+* the delay from TRACK falling to HOLD rising. The real-number model takes these per-level figures.
 let vref_now = v(refs)[0]
 set vref_text = "$&vref_now"
 set ron_text = "0"
@@ -176,23 +182,77 @@ repeat 6
   let level = ($count / 5 - 0.5) * $vref_text
   alterparam offset = $&level
   reset
-  tran 50p 80n
+  tran 20p 86n 0 100p
   let top_end = -1
   let vin_end = -1
+  let track_fall = -1
+  let hold_rise = -1
   meas tran top_end find v(top) at=78n
   meas tran vin_end find v(vin) at=78n
-  if top_end < 0 | vin_end < 0
+  meas tran track_fall when v(track)=v(half) fall=1
+  meas tran hold_rise when v(hold)=v(half) rise=1 td=30n
+  if top_end < 0 | vin_end < 0 | track_fall < 78n | hold_rise < track_fall
+    echo "ron_{$count}_ohm = failed"
     echo "ron_ohm = failed"
+  else
+    let ron = (top_end - vin_end) / 5e-5
+    let hold_delay = (hold_rise - track_fall) * 1e9
+    echo "level_{$count}_v = $&vin_end"
+    echo "ron_{$count}_ohm = $&ron"
+    echo "hold_delay_{$count}_ns = $&hold_delay"
+    let worst = $ron_text
+    if ron > worst
+      set ron_text = "$&ron"
+    end
+  end
+  let next = $count + 1
+  set count = "$&next"
+end
+echo "ron_ohm = $ron_text"
+
+* ON-RESISTANCE AT THE END OF A LONG TRACK PHASE
+* The 2.0 MS/s range: a 250 ns hold phase charges the bootstrap capacitor, then the switch tracks
+* for 250 ns and the drop is read 2 ns before TRACK falls. The gate's drop is its fall against
+* the input from 10 ns after the forced current starts to that reading.
+alterparam lead = 250n
+alterparam track = 250n
+alterparam period = 500n
+set ron_text = "0"
+set drop_text = "0"
+set count = 0
+repeat 6
+  let level = ($count / 5 - 0.5) * $vref_text
+  alterparam offset = $&level
+  reset
+  tran 50p 500n
+  let top_end = -1
+  let vin_end = -1
+  let gate_early = -1
+  let vin_early = -1
+  let gate_end = -1
+  meas tran top_end find v(top) at=498n
+  meas tran vin_end find v(vin) at=498n
+  meas tran gate_early find v(xdut.xswitch.g) at=281n
+  meas tran vin_early find v(vin) at=281n
+  meas tran gate_end find v(xdut.xswitch.g) at=498n
+  if top_end < 0 | vin_end < 0 | gate_early < 0 | vin_early < 0 | gate_end < 0
+    echo "ron_long_track_ohm = failed"
   end
   let ron = (top_end - vin_end) / 5e-5
   let worst = $ron_text
   if ron > worst
     set ron_text = "$&ron"
   end
+  let drop = ((gate_early - vin_early) - (gate_end - vin_end)) * 1e3
+  let worst = $drop_text
+  if drop > worst
+    set drop_text = "$&drop"
+  end
   let next = $count + 1
   set count = "$&next"
 end
-echo "ron_ohm = $ron_text"
+echo "ron_long_track_ohm = $ron_text"
+echo "gate_drop_long_track_mv = $drop_text"
 rusage everything
 .endc
 

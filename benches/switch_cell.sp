@@ -1,4 +1,5 @@
 Bukrin sample switch cell on-resistance bench
+.include $ROOT/spice/sample_switch_well.spice
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -16,7 +17,7 @@ VLEVEL src 0 {vcm+offset}
 XRS src vin sky130_fd_pr__res_generic_po W=1 L=9.8 mult=1
 
 * SWITCH UNDER TEST
-XDUT vin top track hold vdds 0 sample_switch
+XDUT vin top track hold vdds 0 sample_switch_well
 
 * LOADS
 XDAC top bottom sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=512 mult=512

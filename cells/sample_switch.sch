@@ -9,8 +9,9 @@ C {devices/iopin.sym} -300 -900 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -300 -860 0 0 {name=p2 lab=TOP}
 C {devices/ipin.sym} -300 -820 0 0 {name=p3 lab=TRACK}
 C {devices/opin.sym} -300 -780 0 0 {name=p4 lab=HOLD}
-C {devices/iopin.sym} -300 -740 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -300 -700 0 0 {name=p6 lab=VSS}
+C {devices/iopin.sym} -300 -740 0 0 {name=p7 lab=BST}
+C {devices/iopin.sym} -300 -700 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -300 -660 0 0 {name=p6 lab=VSS}
 T {SAMPLING SWITCH} 0 -1060 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -900 0 0 {name=MS
 L=0.15
@@ -47,11 +48,11 @@ C {devices/lab_pin.sym} 120 -620 2 0 {name=l7 sig_type=std_logic lab=BOT}
 C {devices/lab_pin.sym} 120 -650 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {W=1: brings the bottom plate to VIN within 1 ns, and loads VIN little at turn-off} 160 -695 0 0 0.2 0.2 {}
 T {BOOTSTRAP CAPACITOR} 900 -1060 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -900 0 0 {name=CB model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -900 0 0 {name=CB model=cap_mim_m3_1 W=7 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -930 2 0 {name=l9 sig_type=std_logic lab=BST}
 C {devices/lab_pin.sym} 1000 -870 2 0 {name=l10 sig_type=std_logic lab=BOT}
-T {MIM 7 x 7, about 100 fF: linear and free of bias, so the boost does not change with VIN,
-and it sits over the switch. Larger lifts the gate-source peak (1.77 V at ff_hot) toward 1.98 V, smaller raises Ron.} 1060 -945 0 0 0.2 0.2 {}
+T {MIM 7 x 11, about 160 fF: linear and free of bias, so the boost does not change with VIN, and it sits over the switch.
+It keeps Ron 15% inside 200 ohm at ss_hot with the boosted well's junction; larger lifts the gate-source peak toward 1.98 V.} 1060 -945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -650 0 0 {name=MCHG
 L=0.15
 W=1

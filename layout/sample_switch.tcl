@@ -177,8 +177,8 @@ pair TRACK 13.27 13.665
 
 # CAPACITORS
 # Cb lies above the channel, so no G wire runs under its bottom plate, and is mirrored so
-# that its top plate faces the BST ring.
-put CB cap_mim_m3_1 4.43 11.2 w 7 l 7 ;# 7 x 7: boost within 1.98 V, Ron within 200 ohm
+# that its top plate faces the BST ring. It grows upward from the same bottom edge.
+put CB cap_mim_m3_1 4.43 13.2 w 7 l 11 ;# 7 x 11: Ron 15% inside 200 ohm with the well's junction, Vgs within 1.98 V
 select cell CB
 sideways
 select clear
@@ -214,6 +214,7 @@ foreach {name layer x1 y1 x2 y2} {
     TOP m1 0.29 12.5 0.63 13.0
     TRACK m2 17.3 6.47 17.8 6.73
     HOLD m2 17.3 7.39 17.8 7.65
+    BST m2 9.2 10.3 9.7 10.7
     VDD m1 13.9 11.145 14.4 11.375
     VSS m1 17.2 -0.115 17.685 0.115
 } {

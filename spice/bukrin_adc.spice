@@ -1,10 +1,12 @@
+.include sample_switch_well.spice
+
 .subckt bukrin_adc VINP VINN VREFP VREFN START RST_N TEST_EN
 + TEST_CODE9 TEST_CODE8 TEST_CODE7 TEST_CODE6 TEST_CODE5 TEST_CODE4 TEST_CODE3 TEST_CODE2 TEST_CODE1 TEST_CODE0
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE TEST_OUT VDD VSS
 
 * SAMPLING
-xswitch_p VINP TOPP START HOLD_P VDD VSS sample_switch
-xswitch_n VINN TOPN START HOLD_N VDD VSS sample_switch
+xswitch_p VINP TOPP START HOLD_P VDD VSS sample_switch_well
+xswitch_n VINN TOPN START HOLD_N VDD VSS sample_switch_well
 
 * DAC
 * A halves take the side's own decision, B halves the other side's

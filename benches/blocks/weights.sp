@@ -1,4 +1,5 @@
 DAC bit weights, switch offset and held top-plate capacitance
+.include $ROOT/spice/sample_switch_well.spice
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -60,8 +61,8 @@ vdn0 dn0_src 0 pwl(0 0 220n 0 220.1n {vdd})
 xbuf_dn0 dn0_src 0 0 vdd_bench vdd_bench dn0 sky130_fd_sc_hd__buf_2
 
 * CONVERTER CORE WITHOUT THE LOOP
-xswitch_p vinp topp start hold_p vdd 0 sample_switch
-xswitch_n vinn topn start hold_n vdd 0 sample_switch
+xswitch_p vinp topp start hold_p vdd 0 sample_switch_well
+xswitch_n vinn topn start hold_n vdd 0 sample_switch_well
 xdac_p topp dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + vrefp vrefn vdd 0 cdac
 xdac_n topn dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8
