@@ -7,6 +7,8 @@ from pathlib import Path
 from measure.bench import ROOT, BenchError, run_ngspice
 
 BLOCKS = ROOT / "benches" / "blocks"
+# The switch shares the sign-off bench's deck
+SWITCH_DECK = ROOT / "benches" / "switch.sp"
 WORKERS = 3
 LEVELS = [str(index) for index in range(6)]
 BITS = [str(index) for index in range(9)]
@@ -47,9 +49,14 @@ class Measured:
     cpu: dict
 
 
+def deck_path(deck):
+    return SWITCH_DECK if deck.name == "switch" else BLOCKS / f"{deck.name}.sp"
+
+
 def deck_text(env, deck, mismatch_seed=None):
     """The deck's template with the models and the corner's cells, kit cells among them, after its title."""
-    title, _, body = (BLOCKS / f"{deck.name}.sp").read_text().partition("\n")
+    text = deck_path(deck).read_text().replace("$ROOT", str(ROOT))
+    title, _, body = text.partition("\n")
     drawn = deck.mismatch and mismatch_seed is not None
     lines = [f"{title} at {env.corner}" + (f", mismatch seed {mismatch_seed}" if drawn else "")]
     if drawn:

@@ -129,7 +129,16 @@ def test_nominal_and_unmatched_decks_draw_nothing(tmp_path):
 def test_every_printed_name_of_a_template_is_a_figure():
     for block in DECKS:
         assert len(set(block.figures)) == len(block.figures)
-        assert (characterise.BLOCKS / f"{block.name}.sp").exists()
+        assert characterise.deck_path(block).exists()
+
+
+def test_switch_runs_the_sign_off_deck(tmp_path):
+    text = deck_text(environment(tmp_path), deck("switch"))
+    assert text.startswith("Bukrin sample switch bench at tt\n")
+    assert "$ROOT" not in text
+    assert f".include {characterise.ROOT}/spice/sample_switch_well.spice" in text
+    for figure in ("level_{$count}_v", "ron_{$count}_ohm", "hold_delay_{$count}_ns"):
+        assert f'echo "{figure} = ' in text
 
 
 # RUNS
