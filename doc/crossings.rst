@@ -38,7 +38,9 @@ configuration:
 
 Every figure below is from that run of ``make crossings``, on the schematic netlists with the
 ready detector extracted from its layout in the converter run (``odd_code``). The comparator and
-the sampling switches were still schematic.
+the sampling switches were still schematic. The ``switch`` rows were rerun alone at commit
+c039c45, with the switch extracted from its layout and its boosted well's junction beside it
+(``signoff sim crossings/bukrin.toml switch --corner CORNER``, one corner a run).
 
 .. list-table::
    :header-rows: 1
@@ -51,34 +53,46 @@ the sampling switches were still schematic.
      - ff_passives_high
    * - ``switch.ron_ohm``
      - 200
-     - 128.1
-     - 133.4
-     - 142.8
-     - 96.8
+     - 127.3
+     - 132.8
+     - 146.1
+     - 89.4
+   * - ``switch.ron_long_track_ohm``, end of a 250 ns track phase
+     - 200
+     - 127.3
+     - 135.5
+     - 146.2
+     - 89.8
    * - ``switch.vgs_max_v``
      - 1.98
-     - 1.517
-     - 1.475
-     - 1.481
-     - 1.813
+     - 1.514
+     - 1.480
+     - 1.480
+     - 1.841
    * - ``switch.stress_boosted_v``, largest voltage across any device on the boosted nodes
      - 1.98
-     - 1.886
-     - 1.739
-     - 1.816
-     - **2.018**
+     - 1.867
+     - 1.715
+     - 1.804
+     - **2.035**
+   * - ``switch.stress_max_v``, largest voltage across any device
+     - 1.98
+     - 1.867
+     - 1.715
+     - 1.804
+     - **2.049**
    * - ``switch.droop_lsb``
      - 0.1
-     - 0.0005
-     - 0.0005
-     - 0.0005
-     - 0.0005
-   * - ``switch.hold_margin_ns``
+     - 0.044
+     - 0.065
+     - 0.065
+     - 0.044
+   * - ``switch.hold_margin_ns`` (the bench reports at most 1)
      -
-     - 0.83
-     - 0.35
-     - 0.64
-     - 0.29
+     - 1
+     - 0.84
+     - 1
+     - 0.61
    * - ``dac_step.settle_ns``, bit-8 half to 2 mV
      - 3
      - 2.35
@@ -135,11 +149,16 @@ What the crossings show:
 * The ``comparator_timing`` run ended with a missed row, because ``signoff sim`` judged the
   ss_cold window row (TD at least 3.5 ns) at the fast crossings too. That row covers the slow
   DAC only, and at ss_cold TD is 5.11 ns.
-* The sampling switch puts 2.018 V between its X node and the bootstrap capacitor's bottom
-  plate (drain to source of the device that discharges X) at ff_passives_high (1.98 V, 85 C,
-  capacitors high), above the 1.98 V that the switch's rows hold any thin-oxide device to.
-  The switch's own gate-source and gate-drain stay at 1.81 V, so the ``switch_vgs`` row is met.
-  In the same run every node that swings rail to rail overshoots the 1.98 V supply on its
-  edges (TRACKB reaches 2.06 V), so the bench's ``stress_max_v`` of 2.061 V is mostly edge
-  overshoot. The boosted-node case is not mended yet and stands in ``signoff/pending`` as
-  ``switch_stress_crossing``, with this figure.
+* The sampling switch puts 2.035 V between its X node and the bootstrap capacitor's bottom
+  plate (drain to source of MX1 and MX2) at ff_passives_high (1.98 V, 85 C, capacitors high),
+  above the 1.98 V that the switch's rows hold any thin-oxide device to, and 2.036 V at ff_hot.
+  The capacitor holds VDD from the hold phase, and when the track phase starts the gate's
+  precharge lifts X about 50 mV above BST through the gate overlaps of MX and MX1 while the
+  bottom plate is still near ground. The switch's own gate-source and gate-drain stay at
+  1.84 V, so the ``switch_vgs`` row is met. Every node that swings rail to rail also
+  overshoots the supply on its edges by up to 70 mV (TRACKB reaches 2.05 V when TRACK rises),
+  which sets ``stress_max_v``. The case is not mended yet and stands in ``signoff/pending`` as
+  ``switch_stress_crossing``. In edited copies of the extracted netlist, a wider MX (1 um)
+  brought X to the bottom plate down to 2.014 V at ff_hot but cut the HOLD delay at ss_hot
+  from 1.91 to 1.80 ns, and a narrower precharge pull-up (MPP at 0.42 um) gave 2.021 V at
+  ff_passives_high.
