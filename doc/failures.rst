@@ -91,6 +91,12 @@ Layout
   input steps in hold leaked into the sample. The switch is now one 12 um finger in two 6 um
   halves with its contact rows on local interconnect, fanned out to separate straps under a
   VSS screen. Coupling is 0.49 fF and droop 0.065 LSB.
+* **Boosted well's junction left out of the simulated switch.** Magic extracts the n-well on
+  BST as an area capacitance only, so about 8 fF of the well's sidewall junction shared the
+  bootstrap charge unseen; with it the on-resistance at ss_hot rose from 174 to 198 ohm. The
+  cell now has a BST pin, every user instantiates a small wrapper with the kit's n-well
+  junction on the drawn well (16.16 um2, 18.22 um), and the bootstrap capacitor grew from
+  7 x 7 to 7 x 11 um, which gives 154 ohm at ss_hot and 127 ohm at ss_cold.
 * **Two generated devices with one cell name.** Magic named two differently-ringed pfets
   alike, so one was drawn as the other. Shared ring lines now take their contacts from one
   side only, which gives distinct names and also cleared licon.2 spacing on those lines.
