@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import conversions, model  # noqa: E402
-from measure.bench import LEAD, PERIOD, SAMPLE, BenchError, Environment, simulate, run_bench  # noqa: E402
+from measure import conversions, model, sequence  # noqa: E402
+from measure.bench import LEAD, PERIOD, SAMPLE, BenchError, Environment, primed_parts, simulate, run_bench  # noqa: E402
 from measure.characterise import characterise  # noqa: E402
 from measure.search import bisect_transition  # noqa: E402
 
@@ -24,31 +23,6 @@ def first_decision(env, level, index):
     if not ready:
         raise BenchError(f"no first decision at {level * 1e3:.4f} mV")
     return int(waves.value_at("outp", ready[0]) > waves.value_at("outn", ready[0])), cpu
-
-
-@dataclass
-class Part:
-    records: list
-    power: float
-    periods: int
-    margins: list
-    cpu: float
-
-
-def sequence(env, name, levels, primed):
-    """Converts levels in one run. A primed run first converts the level before the first one
-    and drops it, so every counted conversion follows a full-scale step as in one long run.
-    """
-    run_levels = ([-levels[0]] if primed else []) + levels
-    stop = LEAD + len(run_levels) * PERIOD
-    waves, cpu = simulate(env, name, run_levels, stop, SIGNALS, folder=name)
-    records = conversions.split(waves, env.vdd)
-    if len(records) != len(run_levels):
-        raise BenchError(f"{name}: {len(records)} sample edges, expected {len(run_levels)}")
-    records = records[1:] if primed else records
-    power = conversions.power(waves, env.vdd, env.vref, LEAD + PERIOD, stop)
-    margins = [conversions.dac_margin(waves, record, env.lsb / 4) for record in records if record.complete]
-    return Part(records, power, len(run_levels) - 1, [margin for margin in margins if margin is not None], cpu)
 
 
 def mid_scale(env):
@@ -73,17 +47,17 @@ def mid_scale(env):
 def main():
     env = Environment.from_env()
     lsb = env.lsb
-    levels = [LEVEL if index % 2 == 0 else -LEVEL for index in range(COUNT)]
+    levels = sequence.alternating(LEVEL, COUNT)
 
     # Two converter runs at a time all through, since each holds about 1.4 GB and CI runs this
     # bench at four corners at once. The longer half goes first with the mid-scale search beside
     # it and then the other half, so neither slot idles through the search. The block runs for
     # the model follow the longer half. The second half is primed with the level before it.
-    half = COUNT // 2
+    first_half, second_half = primed_parts(levels, 2)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        second = pool.submit(sequence, env, "sequence_b", levels[half:], True)
+        second = pool.submit(sequence.convert, env, "sequence_b", *second_half, SIGNALS)
         search = pool.submit(mid_scale, env)
-        first = pool.submit(sequence, env, "sequence_a", levels[:half], False)
+        first = pool.submit(sequence.convert, env, "sequence_a", *first_half, SIGNALS)
         blocks = pool.submit(characterise, env, env.directory / "characterise")
         parts = [first.result(), second.result()]
         middle, mid, search_cpu = search.result()
@@ -93,12 +67,10 @@ def main():
 
     # ALTERNATING SEQUENCE
     complete = [record for record in records if record.complete]
-    high = [record.code for level, record in zip(levels, records) if record.complete and level > 0]
-    low = [record.code for level, record in zip(levels, records) if record.complete and level < 0]
-    spread, gain_error = conversions.spread_and_gain(high, low, LEVEL, -LEVEL, lsb)
+    spread, gain_error = sequence.spread_and_gain(levels, records, lsb)
     mismatches = sum(1 for record in complete if record.code != record.decided_code)
     both = conversions.both_fired(records + mid, env.vdd)
-    power = sum(part.power * part.periods for part in parts) / sum(part.periods for part in parts)
+    power = sequence.mean_power(parts)
     periods = conversions.bit_periods(complete)
     margins = parts[0].margins + parts[1].margins
     mid_done = int(len(mid) == 1 and mid[0].complete)

@@ -8,11 +8,33 @@ from pathlib import Path
 from measure.waves import WaveError, Waves
 
 ROOT = Path(__file__).resolve().parent.parent
-PERIOD = 250e-9
-TRACK = 60e-9
+TOP = ROOT / "spice/bukrin_adc.spice"
+FIXTURE = ROOT / "benches/converter_fixture.spice"
 EDGE = 1e-9
 LEAD = 20e-9                  # hold phase before the first track, so the bootstrap capacitors charge
-SAMPLE = LEAD + TRACK         # first sample edge
+
+
+@dataclass(frozen=True)
+class Timing:
+    """START's period and high time; the input steps as each track phase starts."""
+
+    period: float
+    track: float
+
+    def __post_init__(self):
+        if not 2 * EDGE < self.track < self.period - 2 * EDGE:
+            raise ValueError(f"a {self.track * 1e9:g} ns track phase does not fit a {self.period * 1e9:g} ns period")
+
+    @property
+    def sample(self):
+        return LEAD + self.track     # first sample edge
+
+
+FULL_RATE = Timing(250e-9, 60e-9)      # 4.0 MS/s
+RANGE_RATE = Timing(500e-9, 250e-9)    # 64-channel range, 2.0 MS/s with the longest track phase
+PERIOD = FULL_RATE.period
+TRACK = FULL_RATE.track
+SAMPLE = FULL_RATE.sample
 
 
 PROBES = {"ready": "xdut.ready", "outp": "xdut.outp", "outn": "xdut.outn", "clkc": "xdut.clkc",
@@ -79,11 +101,11 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.9f}" for time, value in points) + ")"
 
 
-def input_points(levels, vcm, sign):
+def input_points(levels, vcm, sign, timing=FULL_RATE):
     """Side voltages for one differential level a period, each applied as its track phase starts."""
     points = [(0.0, vcm + sign * levels[0] / 2)]
     for index, level in enumerate(levels[1:], start=1):
-        start = LEAD + index * PERIOD
+        start = LEAD + index * timing.period
         points.append((start, vcm + sign * levels[index - 1] / 2))
         points.append((start + EDGE, vcm + sign * level / 2))
     return points
@@ -106,7 +128,8 @@ def primed_parts(levels, count):
     return parts
 
 
-def converter_deck(env, title, levels, stop, signals, data_file, test_code=None, step=1e-9, longest=2e-9):
+def converter_deck(env, title, levels, stop, signals, data_file, test_code=None, step=1e-9, longest=2e-9,
+                   timing=FULL_RATE, top=TOP, fixture=FIXTURE):
     code = 0 if test_code is None else test_code
     params = " ".join(f"tc{bit}={(code >> bit) & 1}" for bit in range(10))
     save = " ".join(signals)
@@ -114,13 +137,13 @@ def converter_deck(env, title, levels, stop, signals, data_file, test_code=None,
         f"* {title} at {env.corner}",
         f".include {env.header}",
         f".include {env.netlist}",
-        f".include {ROOT / 'spice/bukrin_adc.spice'}",
+        f".include {top}",
         f".include {ROOT / 'build/logic/sar_logic.spice'}",
-        f".include {ROOT / 'benches/converter_fixture.spice'}",
+        f".include {fixture}",
         f".param test_en={0 if test_code is None else 1} test_en_end=1 {params}",
-        f"vinp vinp_src 0 {pwl(input_points(levels, env.vcm, +1))}",
-        f"vinn vinn_src 0 {pwl(input_points(levels, env.vcm, -1))}",
-        f"vstart start_src 0 pulse(0 {{vdd}} {LEAD:g} {EDGE:g} {EDGE:g} {TRACK - EDGE:g} {PERIOD:g})",
+        f"vinp vinp_src 0 {pwl(input_points(levels, env.vcm, +1, timing))}",
+        f"vinn vinn_src 0 {pwl(input_points(levels, env.vcm, -1, timing))}",
+        f"vstart start_src 0 pulse(0 {{vdd}} {LEAD:g} {EDGE:g} {EDGE:g} {timing.track - EDGE:g} {timing.period:g})",
         "vrst_n rst_n_src 0 pwl(0 0 30n 0 31n {vdd})",
         f".save {save}",
         ".option klu trtol=1 bypass=1",
@@ -158,10 +181,12 @@ def run_ngspice(deck_text, name, directory):
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(env, name, levels, stop, signals, test_code=None, folder=None):
+def simulate(env, name, levels, stop, signals, test_code=None, folder=None, timing=FULL_RATE, top=TOP,
+             fixture=FIXTURE):
     directory = env.directory if folder is None else env.directory / folder
     data = f"{name}.txt"
-    deck = converter_deck(env, name, levels, stop, probe_list(signals), data, test_code)
+    deck = converter_deck(env, name, levels, stop, probe_list(signals), data, test_code, timing=timing,
+                          top=top, fixture=fixture)
     cpu = run_ngspice(deck, name, directory)
     return rename(Waves.read(directory / data)), cpu
 
