@@ -103,6 +103,12 @@ comparator-sim: build/xschem/comparator.spice build/xschem/ready_detector.spice
 	signoff sim signoff/bukrin.toml comparator_timing noise --corner tt,ss_cold,ss_hot,ff_hot -j 2
 	signoff sim signoff/bukrin.toml offset --corner tt --samples 30 -j 2
 
+# POWER BREAKDOWN
+# Each block on its own supply over whole periods at tt, at 4.0 MS/s and at 2.0 MS/s.
+.PHONY: power-breakdown
+power-breakdown: all
+	signoff sim signoff/bukrin.toml power_breakdown --corner tt
+
 # MODEL NOISE SWEEP
 # The model's SNDR at ss_hot with the comparator noise set in place of the .noise estimate.
 .PHONY: model-noise
