@@ -34,6 +34,10 @@ def breakdown(env, tag, timing, top, fixture, nets):
     return powers, [record.code for record in records], cpu
 
 
+def rounded(value):
+    return f"{round(value, 3) + 0.0:.3f}"     # no -0.000 for a supply that draws nothing
+
+
 def main():
     env = Environment.from_env()
     env.directory.mkdir(parents=True, exist_ok=True)
@@ -52,11 +56,11 @@ def main():
     for tag, (powers, codes, cpu) in results.items():
         period = RATES[tag].period
         for block in BLOCKS:
-            print(f"{block}_{tag}_uw = {powers[block] * 1e6:.3f}")
-            print(f"{block}_{tag}_pj = {powers[block] * period * 1e12:.3f}")
+            print(f"{block}_{tag}_uw = {rounded(powers[block] * 1e6)}")
+            print(f"{block}_{tag}_pj = {rounded(powers[block] * period * 1e12)}")
         total = sum(powers.values())
-        print(f"total_{tag}_uw = {total * 1e6:.3f}")
-        print(f"total_{tag}_pj = {total * period * 1e12:.3f}")
+        print(f"total_{tag}_uw = {rounded(total * 1e6)}")
+        print(f"total_{tag}_pj = {rounded(total * period * 1e12)}")
         for index, code in enumerate(codes):
             print(f"code_{tag}_{index} = {code}")
         print(f"cpu_{tag}_s = {cpu:.1f}")
