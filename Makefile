@@ -141,3 +141,16 @@ completed-stall:
 	cd $(STALL) && signoff sim signoff/bukrin.toml accuracy --corner tt > accuracy.log 2>&1 || true
 	grep -E '^completed = 31$$' $(STALL)/build/signoff/bukrin.sim.accuracy/spec/accuracy/tt/command.log || \
 	    { echo "completed-stall: the stalled run did not count 31 conversions" >&2; exit 1; }
+
+# RESULTS TABLES
+# After a CI run: make tables RUN='the whole `.ci/run` of commit 1234567 on a clean clone (45 minutes on 8 cores)'
+# The converter's configuration goes first, since the datasheet's main characteristics come from
+# its values. RUN reaches the shell through the environment, so its backquotes are never run.
+TABLE_CONFIGS := signoff/bukrin.toml $(filter-out signoff/bukrin.toml,$(sort $(SIGNOFF_CONFIGS)))
+TABLE_PAIRS := $(foreach config,$(TABLE_CONFIGS),$(config) build/signoff/$(basename $(notdir $(config)))/spec/values.csv)
+
+.PHONY: tables
+tables:
+	@test -n "$$RUN" || { echo "tables: name the run that wrote the values, RUN='...'" >&2; exit 1; }
+	$(PYTHON) scripts/results_table.py --main doc/datasheet.rst "$$(printf '%s' "$$RUN" | sed 's/`/``/g')" $(TABLE_PAIRS)
+	$(PYTHON) scripts/results_table.py README.md "$$RUN" $(TABLE_PAIRS)

@@ -138,11 +138,22 @@ bootstrap capacitors charge only while START is low.
 Electrical characteristics
 --------------------------
 
-The table holds every row of the converter's configuration, judged by signoff at each corner in
-the run named above it. A blank cell is a corner where the row is not bound; rows with samples
-give the worst of 30 fixed-seed mismatch samples. The ``model`` rows come from the real-number
-model with its parameters from that corner's block runs, and ``comparator_noise`` is an estimate
-from ``.noise``.
+The main characteristics give the least, typical (tt) and largest value of each figure over the
+corners where its rows are judged, for each range. The 2.0 MS/s settling error comes from two
+rows, after a 250 ns track phase at ff_hot and after a 60 ns one at ss_hot. A dash marks a
+figure that the range has no row for, and a blank typical value a row that is not judged at tt.
+
+.. main characteristics: begin
+
+Not yet written: no run has judged the 2.0 MS/s rows.
+
+.. main characteristics: end
+
+The full table below holds every row of the converter's configuration, judged by signoff at
+each corner in the run named above it. A blank cell is a corner where the row is not bound;
+rows with samples give the worst of 30 fixed-seed mismatch samples. The ``model`` rows come
+from the real-number model with its parameters from that corner's block runs, and
+``comparator_noise`` is an estimate from ``.noise``.
 
 .. results table: begin
 

@@ -329,6 +329,7 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `make completed-stall` | the accuracy bench at tt on a copy with CLKC held low through one counted conversion; it must count 31 (about 50 minutes) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `make check` | the project's test command: unit tests, the Icarus logic bench, then `signoff run` on every configuration in `signoff/` |
+| `make tables RUN='...'` | after `make check`, writes the results tables here and in the datasheet, and the datasheet's main characteristics, from each configuration's `build/signoff/NAME/spec/values.csv`; RUN names the run |
 
 `.ci/run` installs what the check needs and runs `make check`.
 
