@@ -41,7 +41,7 @@ def rounded(value):
 def main():
     env = Environment.from_env()
     env.directory.mkdir(parents=True, exist_ok=True)
-    top_text, nets = supplies.split_top(TOP.read_text())
+    top_text, nets = supplies.split_top(supplies.anchored_includes(TOP.read_text(), TOP.parent))
     top = env.directory / "bukrin_adc_supplies.spice"
     top.write_text(top_text)
     fixture = env.directory / "converter_fixture_supplies.spice"

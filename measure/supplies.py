@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 from measure.bench import BenchError
 
@@ -102,6 +103,19 @@ def split_top(text, groups=GROUPS, supply=SUPPLY, subcircuit=SUBCIRCUIT):
     nets = sorted({net_name(group) for group in groups.values()})
     lines.insert(header[1] + 1, "+ " + " ".join(nets))
     return "\n".join(lines) + "\n", nets
+
+
+def anchored_includes(text, folder):
+    """The text with each relative .include taken from folder, for a copy written elsewhere."""
+    def anchor(match):
+        name = match.group(2).strip("'\"")
+        if name.startswith(("/", "$")):
+            return match.group(0)
+        path = Path(folder) / name
+        if not path.is_file():
+            raise BenchError(f"included file {path} does not exist")
+        return f"{match.group(1)}{path}"
+    return re.sub(r"^(\.include\s+)(\S+)", anchor, text, flags=re.MULTILINE | re.IGNORECASE)
 
 
 def split_fixture(text, nets, instance="xdut", subcircuit=SUBCIRCUIT):

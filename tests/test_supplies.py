@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from measure.bench import FIXTURE, TOP, BenchError
-from measure.supplies import GROUPS, block_power, split_fixture, split_top
+from measure.supplies import GROUPS, anchored_includes, block_power, split_fixture, split_top
 from measure.waves import WaveError, Waves
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -106,3 +106,20 @@ def test_block_power_known_answer():
 def test_block_power_of_a_missing_supply_fails():
     with pytest.raises(WaveError):
         block_power(supply_waves(), ["vdd_a", "vdd_c"], 1.8, 100e-9, 300e-9)
+
+
+def test_relative_include_is_anchored_to_its_folder(tmp_path):
+    (tmp_path / "part.spice").write_text("* part\n")
+    text = anchored_includes(".include part.spice\n.include /abs/kept.spice\n.include $ROOT/kept.spice\n", tmp_path)
+    assert text.splitlines() == [f".include {tmp_path / 'part.spice'}", ".include /abs/kept.spice",
+                                 ".include $ROOT/kept.spice"]
+
+
+def test_missing_relative_include_fails(tmp_path):
+    with pytest.raises(BenchError):
+        anchored_includes(".include absent.spice\n", tmp_path)
+
+
+def test_converter_top_includes_resolve():
+    text = anchored_includes(TOP.read_text(), TOP.parent)
+    assert f".include {TOP.parent / 'sample_switch_well.spice'}" in text
