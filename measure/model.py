@@ -58,6 +58,19 @@ class Conditions:
 TYPICAL = Conditions(vdd=1.8, vref=1.0, vcm=0.9, temperature_c=27.0)
 
 
+@dataclass(frozen=True)
+class Clock:
+    period: float
+    track: float
+
+    def __post_init__(self):
+        if not (math.isfinite(self.period) and math.isfinite(self.track)) or not 1e-9 < self.track < self.period:
+            raise ModelError(f"a track of {self.track} s in a period of {self.period} s")
+
+
+FULL_RATE = Clock(PERIOD, TRACK)
+
+
 def plusargs(params):
     """One +bukrin_KEY=VALUE for every key of the parameter set; a missing, unknown or
     non-finite value fails."""
@@ -96,7 +109,7 @@ def compile_model(folder):
     return program
 
 
-def read_results(text, count):
+def read_results(text, count, clock=FULL_RATE):
     """DONE time, code and TEST_OUT of each conversion from the driver's lines
     'TIME_NS CODE TEST_OUT', one for every DONE rise. A conversion without one stays None."""
     results = [None] * count
@@ -112,9 +125,9 @@ def read_results(text, count):
             raise ModelError(f"unreadable result line {number}: {line.strip()!r}") from None
         if not 0 <= code < 1 << BITS or test_out not in (0, 1):
             raise ModelError(f"result line {number} is out of range: {line.strip()!r}")
-        index = math.floor((when - LEAD) / PERIOD)
-        into = when - LEAD - index * PERIOD
-        if not 0 <= index < count or into <= TRACK:
+        index = math.floor((when - LEAD) / clock.period)
+        into = when - LEAD - index * clock.period
+        if not 0 <= index < count or into <= clock.track:
             raise ModelError(f"DONE rose outside a hold phase at {when * 1e9:.3f} ns")
         if results[index] is not None:
             raise ModelError(f"DONE rose twice in conversion {index}")
@@ -122,16 +135,49 @@ def read_results(text, count):
     return results
 
 
-def run(params, folder, name, count, seed, conditions, source):
-    """One model run of count periods; source is the driver's plusargs for the input."""
+def read_decisions(text, count, clock=FULL_RATE):
+    """First decision of each conversion (1 where OUTP fired) from the driver's lines
+    'TIME_NS DECISION'. A conversion without one stays None."""
+    decisions = [None] * count
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            when = float(fields[0]) * 1e-9
+            decision = int(fields[1])
+        except ValueError:
+            raise ModelError(f"unreadable decision line {number}: {line.strip()!r}") from None
+        if decision not in (0, 1):
+            raise ModelError(f"decision line {number} is out of range: {line.strip()!r}")
+        index = math.floor((when - LEAD) / clock.period)
+        into = when - LEAD - index * clock.period
+        if not 0 <= index < count or into <= clock.track:
+            raise ModelError(f"a decision outside a hold phase at {when * 1e9:.3f} ns")
+        if decisions[index] is not None:
+            raise ModelError(f"two first decisions in conversion {index}")
+        decisions[index] = decision
+    return decisions
+
+
+def run(params, folder, name, count, seed, conditions, source, clock=FULL_RATE, noise=True, decisions=False):
+    """One model run of count periods; source is the driver's plusargs for the input. Without
+    noise the model draws neither kT/C nor comparator noise. With decisions it returns the first
+    decisions as well as the results."""
     program = compile_model(folder)
     codes_file = f"{name}_codes.txt"
+    decisions_file = f"{name}_decisions.txt"
     (folder / codes_file).unlink(missing_ok=True)
+    (folder / decisions_file).unlink(missing_ok=True)
     arguments = ["vvp", "-n", str(program), *plusargs(params),
                  f"+bukrin_seed={int(seed)}", f"+bukrin_temp_c={conditions.temperature_c:.12g}",
+                 f"+bukrin_noise={int(bool(noise))}",
                  f"+drive_count={count}", f"+drive_codes={codes_file}",
+                 f"+drive_period_ns={clock.period * 1e9:.12g}", f"+drive_track_ns={clock.track * 1e9:.12g}",
                  f"+drive_vref={conditions.vref:.12g}", f"+drive_vcm={conditions.vcm:.12g}",
                  f"+drive_vdd={conditions.vdd:.12g}", *source]
+    if decisions:
+        arguments.append(f"+drive_decisions={decisions_file}")
     try:
         result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
     except OSError as error:
@@ -142,9 +188,13 @@ def run(params, folder, name, count, seed, conditions, source):
         raise ModelError(f"the model run failed (exit {result.returncode}); see {log}")
     try:
         text = (folder / codes_file).read_text()
+        decided = (folder / decisions_file).read_text() if decisions else None
     except OSError as error:
         raise ModelError(f"no results from the model: {error}") from None
-    return read_results(text, count)
+    results = read_results(text, count, clock)
+    if decisions:
+        return results, read_decisions(decided, count, clock)
+    return results
 
 
 def level_source(folder, name, levels):
@@ -155,14 +205,26 @@ def level_source(folder, name, levels):
     return [f"+drive_levels={levels_file}"]
 
 
-def convert(params, levels, folder, seed, conditions=TYPICAL):
+def convert(params, levels, folder, seed, conditions=TYPICAL, noise=True):
     """One code for each differential input level, None where DONE did not rise, with the
     timing of the transistor benches: each level applied as its track phase starts."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     source = level_source(folder, "convert", levels)
-    results = run(params, folder, "convert", len(levels), seed, conditions, source)
+    results = run(params, folder, "convert", len(levels), seed, conditions, source, noise=noise)
     return [None if result is None else result.code for result in results]
+
+
+def first_decision(params, level, folder, seed, conditions=TYPICAL, noise=True):
+    """The first decision of one conversion of level, 1 where OUTP fired; a conversion that
+    makes none fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source = level_source(folder, "decide", [level])
+    _, decisions = run(params, folder, "decide", 1, seed, conditions, source, noise=noise, decisions=True)
+    if decisions[0] is None:
+        raise ModelError(f"no first decision at {level * 1e3:.4f} mV")
+    return decisions[0]
 
 
 def hold_decisions(params, levels, test_code, folder, seed, conditions=TYPICAL):
@@ -176,19 +238,20 @@ def hold_decisions(params, levels, test_code, folder, seed, conditions=TYPICAL):
     return [None if result is None else result.test_out for result in results]
 
 
-def sine_frequency(cycles, points):
+def sine_frequency(cycles, points, clock=FULL_RATE):
     if cycles < 1 or 2 * cycles >= points or math.gcd(cycles, points) != 1:
         raise ModelError(f"{cycles} cycles in {points} samples is not a coherent record")
-    return cycles / (points * PERIOD)
+    return cycles / (points * clock.period)
 
 
-def sine_codes(params, folder, seed, cycles=1947, points=4096, amplitude_dbfs=-1.0, conditions=TYPICAL):
+def sine_codes(params, folder, seed, cycles=1947, points=4096, amplitude_dbfs=-1.0, conditions=TYPICAL,
+               clock=FULL_RATE):
     """Codes of a coherent sine, continuous in time, one for each of points conversions."""
     folder = Path(folder)
-    frequency = sine_frequency(cycles, points)
+    frequency = sine_frequency(cycles, points, clock)
     amplitude = conditions.vref * 10 ** (amplitude_dbfs / 20)
     source = [f"+drive_sine_amplitude={amplitude:.12g}", f"+drive_sine_hz={frequency:.12g}"]
-    results = run(params, folder, "sine", points, seed, conditions, source)
+    results = run(params, folder, "sine", points, seed, conditions, source, clock=clock)
     return [None if result is None else result.code for result in results]
 
 

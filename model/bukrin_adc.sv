@@ -23,8 +23,9 @@ module bukrin_adc (
     localparam real SMALLEST_INPUT_V = 1.0e-9;
 
     // BLOCK FIGURES
-    // Defaults are the tt figures of characterise() at mismatch seed 1, with the comparator,
-    // ready detector and switches extracted; a runner passes every one.
+    // The defaults between the markers are written by scripts/model_defaults.py from the model
+    // bench at tt (mismatch seed 1); a runner passes every one.
+    // DEFAULTS BEGIN
     real ron_ohm [0:5] = '{79.82, 83.95, 88.20, 92.64, 97.36, 102.42};
     real hold_delay_s = 1.220e-9;
     real top_cap_f = 4.839e-12;
@@ -32,19 +33,21 @@ module bukrin_adc (
     real weight_n [0:8] = '{0.9669, 1.9490, 3.9141, 7.8362, 15.684, 31.354, 62.748, 125.32, 250.84};
     real switch_offset_v = -0.474e-3;
     real comparator_offset_v = -1.749e-3;
-    real comparator_noise_v = 0.256e-3;    // the .noise estimate of the comparator
+    real comparator_noise_v = 0.256e-3;
     real decision_s_1mv = 2.683e-9;
     real decision_s_10mv = 2.462e-9;
     real decision_s_100mv = 1.838e-9;
     real clkc_fall_s = 0.252e-9;
     real ready_high_s = 0.858e-9;
     real settle_delay_s = 4.176e-9;
+    // DEFAULTS END
     real temp_c = 27.0;
     integer seed = 1;
+    integer noise = 1;                     // 0 leaves out kT/C and comparator noise
 
     // DERIVED
     real hold_delay_ns, clkc_fall_ns, ready_high_ns, settle_delay_ns;
-    real latch_t0_ns, latch_tau_ns;
+    real latch_t0_ns, latch_tau_small_ns, latch_tau_large_ns;
     real ktc_sigma_v;
 
     // INNER NETS
@@ -73,13 +76,13 @@ module bukrin_adc (
     endfunction
 
     function automatic real normal_draw(input real sigma);
+        if (noise == 0)
+            return 0.0;
         return sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
 
     // FIGURES FROM THE PLUSARGS
     initial begin
-        real x_10, x_100, mean_x, mean_t;
-
         for (int k = 0; k < 6; k++)
             ron_ohm[k] = read_figure($sformatf("ron_ohm_%0d", k), ron_ohm[k]);
         for (int k = 0; k < 9; k++) begin
@@ -99,6 +102,7 @@ module bukrin_adc (
         settle_delay_s      = read_figure("settle_delay_s", settle_delay_s);
         temp_c              = read_figure("temp_c", temp_c);
         void'($value$plusargs("bukrin_seed=%d", seed));
+        void'($value$plusargs("bukrin_noise=%d", noise));
 
         hold_delay_ns   = hold_delay_s * 1.0e9;
         clkc_fall_ns    = clkc_fall_s * 1.0e9;
@@ -106,21 +110,18 @@ module bukrin_adc (
         settle_delay_ns = settle_delay_s * 1.0e9;
         ktc_sigma_v     = temp_c > -273.15 ? $sqrt(BOLTZMANN * (temp_c + 273.15) / top_cap_f) : 0.0;
 
-        // Least-squares line of the decision time against ln(1 mV / overdrive).
-        x_10   = $ln(0.1);
-        x_100  = $ln(0.01);
-        mean_x = (x_10 + x_100) / 3.0;
-        mean_t = (decision_s_1mv + decision_s_10mv + decision_s_100mv) * 1.0e9 / 3.0;
-        latch_tau_ns = ((0.0 - mean_x) * (decision_s_1mv * 1.0e9 - mean_t)
-                        + (x_10 - mean_x) * (decision_s_10mv * 1.0e9 - mean_t)
-                        + (x_100 - mean_x) * (decision_s_100mv * 1.0e9 - mean_t))
-                       / ((0.0 - mean_x) ** 2 + (x_10 - mean_x) ** 2 + (x_100 - mean_x) ** 2);
-        latch_t0_ns = mean_t - latch_tau_ns * mean_x;
+        // Decision time against ln(1 mV / overdrive), a line through the 1 and 10 mV times below
+        // 10 mV and one through the 10 and 100 mV times above, so it meets all three.
+        latch_t0_ns        = decision_s_1mv * 1.0e9;
+        latch_tau_small_ns = (decision_s_1mv - decision_s_10mv) * 1.0e9 / $ln(10.0);
+        latch_tau_large_ns = (decision_s_10mv - decision_s_100mv) * 1.0e9 / $ln(10.0);
 
         if (top_cap_f <= 0.0 || temp_c < -273.15 || settle_delay_s <= 0.0 || ready_high_s <= clkc_fall_s
-            || hold_delay_s < 0.0 || clkc_fall_s < 0.0 || latch_tau_ns <= 0.0)
-            $fatal(1, "bukrin_adc: unusable figures (top_cap_f %g, temp_c %g, settle_delay_s %g, ready_high_s %g, clkc_fall_s %g, hold_delay_s %g, latch tau %g ns)",
-                   top_cap_f, temp_c, settle_delay_s, ready_high_s, clkc_fall_s, hold_delay_s, latch_tau_ns);
+            || hold_delay_s < 0.0 || clkc_fall_s < 0.0 || latch_tau_small_ns <= 0.0 || latch_tau_large_ns <= 0.0)
+            $fatal(1, "bukrin_adc: unusable figures (top_cap_f %g, temp_c %g, settle_delay_s %g, ready_high_s %g, clkc_fall_s %g, hold_delay_s %g, latch tau %g and %g ns)",
+                   top_cap_f, temp_c, settle_delay_s, ready_high_s, clkc_fall_s, hold_delay_s, latch_tau_small_ns, latch_tau_large_ns);
+        if (decision_ns(2.0) <= 0.0)
+            $fatal(1, "bukrin_adc: the decision time at 2 V of overdrive is %g ns", decision_ns(2.0));
         for (int k = 0; k < 6; k++)
             if (ron_ohm[k] <= 0.0)
                 $fatal(1, "bukrin_adc: ron_ohm_%0d is %g", k, ron_ohm[k]);
@@ -204,11 +205,14 @@ module bukrin_adc (
     // A regenerative latch: the decision time grows with the log of the inverse overdrive.
     // A zero overdrive is clamped to a long but finite decision.
     function automatic real decision_ns(input real overdrive_v);
-        real magnitude;
+        real magnitude, x;
         magnitude = overdrive_v < 0.0 ? -overdrive_v : overdrive_v;
         if (magnitude < SMALLEST_INPUT_V)
             magnitude = SMALLEST_INPUT_V;
-        return latch_t0_ns + latch_tau_ns * $ln(1.0e-3 / magnitude);
+        x = $ln(1.0e-3 / magnitude);
+        if (x >= $ln(0.1))
+            return latch_t0_ns + latch_tau_small_ns * x;
+        return latch_t0_ns + latch_tau_small_ns * $ln(0.1) + latch_tau_large_ns * (x - $ln(0.1));
     endfunction
 
     integer clock_resets = 0;

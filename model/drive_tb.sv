@@ -4,9 +4,7 @@
 module drive_tb;
 
     localparam real LEAD_NS = 20.0;
-    localparam real TRACK_NS = 60.0;
     localparam real EDGE_NS = 1.0;
-    localparam real PERIOD_NS = 250.0;
     localparam real RESET_NS = 30.5;
     localparam real INPUT_STEP_NS = 1.0;
     localparam real PI = 3.14159265358979323846;
@@ -29,12 +27,15 @@ module drive_tb;
 
     // SETTINGS
     integer count;
+    real period_ns = 250.0;
+    real track_ns = 60.0;
     real vcm;
     real sine_amplitude_v, sine_hz;
     logic sine;
-    string levels_file, codes_file;
+    string levels_file, codes_file, decisions_file;
     real levels [];
     integer codes_handle;
+    integer decisions_handle = 0;
 
     initial begin
         integer levels_handle, scanned, test_value;
@@ -51,6 +52,10 @@ module drive_tb;
             $fatal(1, "drive_tb: +drive_vref, +drive_vcm and +drive_vdd are required");
         vrefn = 0.0;
         vss = 0.0;
+        void'($value$plusargs("drive_period_ns=%f", period_ns));
+        void'($value$plusargs("drive_track_ns=%f", track_ns));
+        if (track_ns <= EDGE_NS || period_ns <= track_ns)
+            $fatal(1, "drive_tb: a track of %g ns in a period of %g ns", track_ns, period_ns);
 
         sine = $value$plusargs("drive_sine_amplitude=%f", sine_amplitude_v);
         if (sine) begin
@@ -83,6 +88,11 @@ module drive_tb;
         codes_handle = $fopen(codes_file, "w");
         if (codes_handle == 0)
             $fatal(1, "drive_tb: cannot write %s", codes_file);
+        if ($value$plusargs("drive_decisions=%s", decisions_file)) begin
+            decisions_handle = $fopen(decisions_file, "w");
+            if (decisions_handle == 0)
+                $fatal(1, "drive_tb: cannot write %s", decisions_file);
+        end
     end
 
     // INPUT
@@ -92,12 +102,12 @@ module drive_tb;
         int index;
         if (sine)
             return sine_amplitude_v * $sin(2.0 * PI * sine_hz * time_ns * 1.0e-9);
-        if (time_ns < LEAD_NS + PERIOD_NS)
+        if (time_ns < LEAD_NS + period_ns)
             return levels[0];
-        index = $rtoi((time_ns - LEAD_NS) / PERIOD_NS);
+        index = $rtoi((time_ns - LEAD_NS) / period_ns);
         if (index >= count)
             return levels[count - 1];
-        into_ns = time_ns - LEAD_NS - index * PERIOD_NS;
+        into_ns = time_ns - LEAD_NS - index * period_ns;
         if (into_ns >= EDGE_NS)
             return levels[index];
         return levels[index - 1] + (levels[index] - levels[index - 1]) * into_ns / EDGE_NS;
@@ -126,9 +136,9 @@ module drive_tb;
         #(LEAD_NS + EDGE_NS / 2.0);
         repeat (count) begin
             start = 1'b1;
-            #(TRACK_NS);
+            #(track_ns);
             start = 1'b0;
-            #(PERIOD_NS - TRACK_NS);
+            #(period_ns - track_ns);
         end
     end
 
@@ -142,6 +152,17 @@ module drive_tb;
     end
 
     // RESULTS
+    // The first decision of a conversion is the output that fires first after START falls.
+    logic decided = 1'b1;
+
+    always @(negedge start) decided = 1'b0;
+
+    always @(posedge dut.READY) begin
+        if (!decided && decisions_handle != 0)
+            $fdisplay(decisions_handle, "%0.4f %0d", $realtime, dut.OUTP);
+        decided = 1'b1;
+    end
+
     // CODE is read a moment after DONE rises, so that its register has certainly loaded.
     always @(posedge done) begin
         real rise_ns;
@@ -151,8 +172,10 @@ module drive_tb;
     end
 
     initial begin
-        #(LEAD_NS + count * PERIOD_NS);
+        #(LEAD_NS + count * period_ns);
         $fclose(codes_handle);
+        if (decisions_handle != 0)
+            $fclose(decisions_handle);
         $finish;
     end
 

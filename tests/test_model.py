@@ -1,5 +1,6 @@
 import json
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,18 @@ def transition_v(params, code):
 def code_of(params, difference):
     levels = dac.transitions(*weights(params))
     return sum(1 for level in levels if level * LSB < difference)
+
+
+def decision_s(params, overdrive):
+    """The model's decision time: a line in ln(1 mV / overdrive) through the 1 and 10 mV times
+    below 10 mV and through the 10 and 100 mV times above."""
+    x = math.log(1e-3 / abs(overdrive))
+    knee = math.log(0.1)
+    small = (params["decision_s_1mv"] - params["decision_s_10mv"]) / math.log(10)
+    large = (params["decision_s_10mv"] - params["decision_s_100mv"]) / math.log(10)
+    if x >= knee:
+        return params["decision_s_1mv"] + small * x
+    return params["decision_s_1mv"] + small * knee + large * (x - knee)
 
 
 def quantised_sine(amplitude_lsb, noise_lsb=0.0, points=4096, cycles=1947, seed=3):
@@ -159,15 +172,12 @@ def test_done_follows_the_loop_timing(tmp_path):
     results = model.run(params, tmp_path, "timing", 1, 1, QUIET, model.level_source(tmp_path, "timing", [level]))
 
     # The same loop in Python: each decision's overdrive from the DAC, its time from the fit.
-    overdrive = np.array([1e-3, 1e-2, 1e-1])
-    times = [params["decision_s_1mv"], params["decision_s_10mv"], params["decision_s_100mv"]]
-    tau, t0 = np.polyfit(np.log(1e-3 / overdrive), times, 1)
     weights_p, weights_n = weights(params)
     done = LEAD + TRACK + EDGE / 2 + params["hold_delay_s"] + params["settle_delay_s"]
     switched = 0.0
     for bit in range(8, -2, -1):
         difference = level - switched * LSB
-        done += t0 + tau * math.log(1e-3 / abs(difference)) + params["ready_high_s"] + params["settle_delay_s"]
+        done += decision_s(params, difference) + params["ready_high_s"] + params["settle_delay_s"]
         if bit >= 0:
             switched += weights_p[bit] if difference > 0 else -weights_n[bit]
     assert results[0].code == code_of(params, level)
@@ -239,3 +249,97 @@ def test_unusable_figures_stop_the_model(tmp_path):
     equal = ideal_params(decision_s_1mv=2e-9, decision_s_10mv=2e-9, decision_s_100mv=2e-9)
     with pytest.raises(model.ModelError):
         model.convert(equal, [0.1], tmp_path, seed=1)
+
+
+# DECISION TIME
+def model_decisions(tmp_path, params, overdrives):
+    program = tmp_path / "decision.vvp"
+    root = Path(__file__).resolve().parent.parent
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(root / "tests/model/decision_tb.sv"),
+                    str(root / "model/bukrin_adc.sv"), str(root / "rtl/sar_logic.sv")], check=True)
+    arguments = [f"+overdrive_{index}={value:.12g}" for index, value in enumerate(overdrives)]
+    result = subprocess.run(["vvp", "-n", str(program), *model.plusargs(params), *arguments],
+                            capture_output=True, text=True, check=True)
+    times = [float(line.split()[2]) * 1e-9 for line in result.stdout.splitlines() if line.startswith("decision ")]
+    assert len(times) == len(overdrives)
+    return times
+
+
+@pytest.mark.parametrize("times", [(2.683e-9, 2.462e-9, 1.838e-9), (3.0e-9, 2.0e-9, 1.5e-9), (3.0e-9, 2.8e-9, 2.0e-9)])
+def test_decision_time_meets_its_three_points(tmp_path, times):
+    # Bent either way at 10 mV, the fit meets every point within 0.05 ns on either side.
+    params = ideal_params(decision_s_1mv=times[0], decision_s_10mv=times[1], decision_s_100mv=times[2])
+    found = model_decisions(tmp_path, params, [1e-3, 1e-2, 1e-1, -1e-3, -1e-2, -1e-1])
+    for measured, expected in zip(found, list(times) * 2):
+        assert measured == pytest.approx(expected, abs=0.05e-9)
+
+
+def test_small_overdrive_follows_the_low_segment(tmp_path):
+    params = ideal_params(decision_s_1mv=2.683e-9, decision_s_10mv=2.462e-9, decision_s_100mv=1.838e-9)
+    slow, fast = model_decisions(tmp_path, params, [1e-5, 1.0])
+    assert slow == pytest.approx(2.683e-9 + 2 * 0.221e-9, abs=1e-12)
+    assert fast == pytest.approx(1.838e-9 - 0.624e-9, abs=1e-12)
+    assert slow == pytest.approx(decision_s(params, 1e-5), abs=1e-12)
+
+
+def test_a_time_that_grows_with_overdrive_stops_the_model(tmp_path):
+    params = ideal_params(decision_s_1mv=2.0e-9, decision_s_10mv=2.2e-9, decision_s_100mv=1.0e-9)
+    with pytest.raises(model.ModelError):
+        model.convert(params, [0.1], tmp_path, seed=1)
+
+
+# NOISE SWITCH AND FIRST DECISIONS
+def test_a_noiseless_run_draws_no_noise(tmp_path):
+    # Ten LSB of comparator noise and 2 mV of kT/C, all left out.
+    params = ideal_params(comparator_noise_v=10 * LSB, top_cap_f=2e-15)
+    level = transition_v(params, 512) + 0.05 * LSB
+    codes = model.convert(params, [level, -level] * 20, tmp_path / "quiet", seed=7, noise=False)
+    assert codes == [512, 511] * 20
+    noisy = model.convert(params, [level, -level] * 20, tmp_path / "noisy", seed=7)
+    assert noisy != codes
+
+
+def test_first_decisions_turn_at_the_offset(tmp_path):
+    params = ideal_params(comparator_offset_v=3e-3, comparator_noise_v=1e-3)
+    assert model.first_decision(params, 3.2e-3, tmp_path / "above", seed=1, noise=False) == 1
+    assert model.first_decision(params, 2.8e-3, tmp_path / "below", seed=1, noise=False) == 0
+    low = model.first_decision(ideal_params(switch_offset_v=-3e-3), 2.8e-3, tmp_path / "switch", seed=1, noise=False)
+    assert low == 0
+
+
+@pytest.mark.parametrize("text", ["155.3 1 0\n", "155.3 2\n", "155.3 x\n", "155.3 1\n156.0 0\n", "30.0 1\n"])
+def test_bad_decision_lines_fail(text):
+    with pytest.raises(model.ModelError):
+        model.read_decisions(text, 1)
+
+
+def test_decisions_fall_into_their_conversions():
+    assert model.read_decisions("90.5 1\n600.2 0\n", 3) == [1, None, 0]
+
+
+# START PERIOD AND TRACK
+def test_half_rate_clock_spaces_the_conversions(tmp_path):
+    clock = model.Clock(500e-9, 250e-9)
+    params = ideal_params()
+    source = model.level_source(tmp_path, "slow", [0.3137, -0.3137])
+    results = model.run(params, tmp_path, "slow", 2, 1, QUIET, source, clock=clock)
+    fast = model.run(params, tmp_path, "fast", 2, 1, QUIET, model.level_source(tmp_path, "fast", [0.3137, -0.3137]))
+    # Each DONE comes the same time after its own sample edge.
+    for slow_result, fast_result, index in zip(results, fast, range(2)):
+        assert slow_result.code == fast_result.code
+        slow_after = slow_result.done - (LEAD + index * 500e-9 + 250e-9)
+        fast_after = fast_result.done - (LEAD + index * 250e-9 + TRACK)
+        assert slow_after == pytest.approx(fast_after, abs=1e-12)
+    with pytest.raises(model.ModelError):
+        model.read_results("200.0 512 0\n", 2, clock)
+
+
+@pytest.mark.parametrize("period, track", [(500e-9, 500e-9), (250e-9, 0.5e-9), (500e-9, float("nan"))])
+def test_a_track_outside_its_period_is_refused(period, track):
+    with pytest.raises(model.ModelError):
+        model.Clock(period, track)
+
+
+def test_sine_frequency_follows_the_period():
+    assert model.sine_frequency(1949, 4096, model.Clock(500e-9, 250e-9)) == pytest.approx(951.66e3, rel=1e-5)
+    assert model.sine_frequency(1947, 4096) == pytest.approx(1.9014e6, rel=1e-4)
