@@ -14,6 +14,10 @@ from measure.search import bisect_transition  # noqa: E402
 LEVEL = 0.9
 COUNT = 32
 MODEL_SEED = 1
+# The bracket is off centre, so no trial lands on the exact balance of the nominal circuit.
+SEARCH_LOW_LSB = -8.05
+SEARCH_HIGH_LSB = 7.95
+SEARCH_RESOLUTION_LSB = 0.1
 SIGNALS = ["v(start)", "v(ready)", "v(outp)", "v(outn)", "v(clkc)", "v(done)"] + \
     [f"v({name})" for name in conversions.CODE_SIGNALS] + \
     ["v(topp)", "v(topn)", "i(vdd)", "i(vrefp_source)"]
@@ -62,8 +66,8 @@ def mid_scale(env):
         cpu_total += cpu
         return decision
 
-    # The bracket is off centre, so no trial lands on the exact balance of the nominal circuit.
-    low_end, high_end = bisect_transition(decide, -8.05 * lsb, 7.95 * lsb, 0.1 * lsb)
+    low_end, high_end = bisect_transition(decide, SEARCH_LOW_LSB * lsb, SEARCH_HIGH_LSB * lsb,
+                                          SEARCH_RESOLUTION_LSB * lsb)
     middle = (low_end + high_end) / 2
     waves, cpu = simulate(env, "mid", [middle], LEAD + PERIOD, SIGNALS[:6 + 10], folder="search")
     records = conversions.split(waves, env.vdd)
@@ -105,9 +109,14 @@ def main():
     ready_high, ready_period = conversions.ready_timing(complete + [record for record in mid if record.complete])
 
     # MODEL ON THE SAME INPUTS
+    # Without noise, since the transistor runs have none, and the near-mid-scale level sits
+    # within 0.1 LSB of the transition.
     conditions = model.Conditions.from_environment(env)
-    model_codes = model.convert(params, levels, env.directory / "model", MODEL_SEED, conditions)
-    model_mid = model.convert(params, [middle], env.directory / "model_mid", MODEL_SEED, conditions)
+    model_codes = model.convert(params, levels, env.directory / "model", MODEL_SEED, conditions, noise=False)
+    model_mid = model.convert(params, [middle], env.directory / "model_mid", MODEL_SEED, conditions, noise=False)
+    model_middle = model.mid_scale_transition(params, SEARCH_LOW_LSB * lsb, SEARCH_HIGH_LSB * lsb,
+                                              SEARCH_RESOLUTION_LSB * lsb, env.directory / "model_search",
+                                              MODEL_SEED, conditions)
     transistor_codes = [record.code if record.complete else None for record in records]
     transistor_codes.append(mid[0].code if mid_done else None)
     model_error = conversions.largest_difference(model_codes + model_mid, transistor_codes)
@@ -143,6 +152,9 @@ def main():
         print(f"model_mid_code = {model_mid[0]}")
     if model_error is not None:
         print(f"model_error_lsb = {model_error}")
+    print(f"model_mid_level_uv = {model_middle * 1e6:.2f}")
+    print(f"model_transition_signed_lsb = {(model_middle - middle) / lsb:.3f}")
+    print(f"model_transition_lsb = {abs(model_middle - middle) / lsb:.3f}")
     for index, period in enumerate(periods, start=1):
         print(f"clkc_period_{index}_ns = {period * 1e9:.3f}")
     print(f"ready_high_min_ns = {ready_high * 1e9:.3f}")

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.bench import LEAD, PERIOD, ROOT, TRACK, BenchError
+from measure.search import bisect_transition
 
 BITS = 10
 KEYS = (
@@ -236,6 +237,18 @@ def hold_decisions(params, levels, test_code, folder, seed, conditions=TYPICAL):
     source = level_source(folder, "hold", levels) + [f"+drive_test_code={test_code}"]
     results = run(params, folder, "hold", len(levels), seed, conditions, source)
     return [None if result is None else result.test_out for result in results]
+
+
+def mid_scale_transition(params, low, high, resolution, folder, seed, conditions=TYPICAL):
+    """The noiseless model's mid-scale transition, the middle of the bracket that the bisection
+    of first decisions leaves, as the accuracy bench finds the transistors'."""
+    folder = Path(folder)
+
+    def decide(level, index):
+        return first_decision(params, level, folder, seed, conditions, noise=False)
+
+    low_end, high_end = bisect_transition(decide, low, high, resolution)
+    return (low_end + high_end) / 2
 
 
 def sine_frequency(cycles, points, clock=FULL_RATE):

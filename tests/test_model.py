@@ -307,6 +307,13 @@ def test_first_decisions_turn_at_the_offset(tmp_path):
     assert low == 0
 
 
+@pytest.mark.parametrize("comparator, switch", [(3e-3, -1e-3), (-1e-3, 3e-3)])
+def test_mid_scale_transition_is_comparator_less_switch_offset(tmp_path, comparator, switch):
+    params = ideal_params(comparator_offset_v=comparator, switch_offset_v=switch, comparator_noise_v=1e-3)
+    transition = model.mid_scale_transition(params, -8.05 * LSB, 7.95 * LSB, 0.1 * LSB, tmp_path, seed=1)
+    assert transition == pytest.approx(comparator - switch, abs=0.05 * LSB)
+
+
 @pytest.mark.parametrize("text", ["155.3 1 0\n", "155.3 2\n", "155.3 x\n", "155.3 1\n156.0 0\n", "30.0 1\n"])
 def test_bad_decision_lines_fail(text):
     with pytest.raises(model.ModelError):
