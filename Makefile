@@ -112,6 +112,13 @@ model-noise: all
 	    BUKRIN_COMPARATOR_NOISE_V=$$noise signoff sim signoff/bukrin.toml model --corner ss_hot || exit 1; \
 	done
 
+# OFFSET PATH
+# The mid-scale transition of the converter with mismatch seed 1 at tt against the seed-1 model's.
+.PHONY: model-offset
+model-offset: all
+	BUKRIN_OFFSET_PATH=1 signoff sim signoff/bukrin.toml model --corner tt --out build/model-offset
+	grep -E '^offset_path_' build/model-offset/spec/model/tt/command.log
+
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges, outside CI. The
 # logs go to build/crossings and their figures to doc/crossings.rst.

@@ -83,7 +83,13 @@ let pair_vds = (v(xdut.drain_p) - v(xdut.tail)) * 1e3
 echo "pair_vds_mv = $&pair_vds"
 
 * INPUT-REFERRED DENSITY
+* The operating point that .noise solves for itself fails Newton, gmin stepping and source
+* stepping at the balanced latch (ff_hot), where the op above and .ac converge directly, so
+* ngspice fell back to a transient. A junction gmin of 1e-10 S for this analysis alone lets it
+* converge directly, and moves the density by 0.03%.
+option gmin=1e-10
 noise v(xdut.latch_p, xdut.latch_n) vplate_p dec 10 1meg 1g
+option gmin=1e-12
 let band = noise1.inoise_spectrum[10,20]
 let density = sqrt(mean(band * band))
 let density_nv = density * 1e9

@@ -64,15 +64,15 @@ cwire_clkc clkc 0 5f
 save v(clkc) v(outp) v(outn) v(vdd_comparator)
 
 * SEARCH STATE
-* Shell variables carry the bracket from one transient plot to the next.
-set low = -0.032
-set high = 0.032
+* Shell variables carry the bracket from one transient plot to the next. The bracket sits
+* 0.03 mV off centre, so no trial lands on the exact balance of a circuit without mismatch.
+set low = -0.03203
+set high = 0.03197
 
 * BISECTION
-* Eight runs halve the 64 mV bracket to 0.25 mV, a fiftieth of the limit. Each run judges the
-* second decision after RUN rises, which follows a normal reset and a full TD like any bit of a
-* conversion.
-repeat 8
+* Ten runs halve the 64 mV bracket to 0.0625 mV. Each run judges the second decision after RUN
+* rises, which follows a normal reset and a full TD like any bit of a conversion.
+repeat 10
   let middle = ($low + $high) / 2
   set trial = "$&middle"
   alterparam input_difference = $trial
@@ -112,7 +112,7 @@ end
 
 * BRACKET CHECK
 * An end that never moved means every trial fired the same output, so the offset lies outside.
-if $low = -0.032 or $high = 0.032
+if $low = -0.03203 or $high = 0.03197
   echo "error: offset outside the 64 mV bracket"
   quit 1
 end

@@ -6,7 +6,6 @@ from pathlib import Path
 
 from measure.bench import ROOT, BenchError, run_ngspice
 
-BLOCKS = ROOT / "benches" / "blocks"
 WORKERS = 3
 LEVELS = [str(index) for index in range(6)]
 BITS = [str(index) for index in range(9)]
@@ -18,15 +17,21 @@ class Deck:
     name: str
     figures: tuple
     mismatch: bool
+    path: str = None
+
+    @property
+    def source(self):
+        return self.path or f"benches/blocks/{self.name}.sp"
 
 
 # DECKS
-# Longest first, so that the short ones fill in behind them.
+# Longest first, so that the short ones fill in behind them. The offset and noise runs are the
+# signoff benches' own decks.
 DECKS = [
-    Deck("offset", ("offset_signed_mv", "offset_bracket_mv", "offset_mv"), True),
+    Deck("offset", ("offset_signed_mv", "offset_bracket_mv", "offset_mv"), True, "benches/offset.sp"),
     Deck("timing", tuple(f"{figure}_{overdrive}_ns" for overdrive in OVERDRIVES
                          for figure in ("decision", "clkc_fall", "ready_high", "settle_delay")), False),
-    Deck("noise", ("pair_vds_mv", "density_nv", "tint_ns", "vn_mv"), False),
+    Deck("noise", ("pair_vds_mv", "density_nv", "tint_ns", "vn_mv"), False, "benches/noise.sp"),
     Deck("weights", tuple([f"step_{side}_{bit}_lsb" for side in "pn" for bit in BITS]
                           + ["switch_offset_mv", "top_cap_ff"]), True),
     Deck("switch", tuple(f"{figure}_{level}_{unit}" for level in LEVELS
@@ -49,18 +54,26 @@ class Measured:
 
 def deck_text(env, deck, mismatch_seed=None):
     """The deck's template with the models and the corner's cells, kit cells among them, after its title."""
-    title, _, body = (BLOCKS / f"{deck.name}.sp").read_text().partition("\n")
+    title, _, body = (ROOT / deck.source).read_text().partition("\n")
     drawn = deck.mismatch and mismatch_seed is not None
-    lines = [f"{title} at {env.corner}" + (f", mismatch seed {mismatch_seed}" if drawn else "")]
-    if drawn:
-        # ngspice keeps the first seed option of a deck and only warns about the others, so this
-        # one goes before the header's. A later .param does replace the header's switch.
-        lines.append(f".option seed={mismatch_seed}")
-    lines.append(f".include {env.header}")
-    if drawn:
-        lines.append(".param MC_MM_SWITCH=1")
-    lines.append(f".include {env.netlist}")
-    return "\n".join(lines) + "\n" + body
+    lines = [f"{title} at {env.corner}" + (f", mismatch seed {mismatch_seed}" if drawn else ""),
+             f".include {env.header}", f".include {env.netlist}"]
+    text = "\n".join(lines) + "\n" + body
+    return mismatch_deck(text, env.header, mismatch_seed) if drawn else text
+
+
+def mismatch_deck(text, header, seed):
+    """The deck with the mismatch draw of seed, as signoff draws its sample of that number.
+
+    ngspice keeps the first seed option of a deck and only warns about the others, so this one
+    goes before the header's include. A later .param does replace the header's switch.
+    """
+    include = f".include {header}"
+    lines = text.split("\n")
+    if lines.count(include) != 1:
+        raise BenchError(f"the deck includes {header} {lines.count(include)} times, not once")
+    at = lines.index(include)
+    return "\n".join(lines[:at] + [f".option seed={seed}", include, ".param MC_MM_SWITCH=1"] + lines[at + 1:])
 
 
 def parse_figures(text, names, source):

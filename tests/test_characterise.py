@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -129,7 +130,28 @@ def test_nominal_and_unmatched_decks_draw_nothing(tmp_path):
 def test_every_printed_name_of_a_template_is_a_figure():
     for block in DECKS:
         assert len(set(block.figures)) == len(block.figures)
-        assert (characterise.BLOCKS / f"{block.name}.sp").exists()
+        assert (characterise.ROOT / block.source).exists()
+
+
+def test_one_deck_a_block_run():
+    # A block run that has a signoff bench uses that bench's deck, and no deck is copied.
+    config = tomllib.loads((characterise.ROOT / "signoff" / "bukrin.toml").read_text())
+    decks = {bench["name"]: bench["deck"] for bench in config["bench"] if "deck" in bench}
+    assert deck("offset").source == decks["offset"]
+    assert deck("noise").source == decks["noise"]
+    bench_texts = {(characterise.ROOT / path).read_text().split("\n", 1)[1] for path in decks.values()}
+    for path in sorted((characterise.ROOT / "benches" / "blocks").glob("*.sp")):
+        assert path.read_text().split("\n", 1)[1] not in bench_texts, path.name
+
+
+def test_a_drawn_deck_has_its_seed_before_the_header():
+    text = "title\n.include /h.spice\n.include /c.spice\nbody\n"
+    lines = characterise.mismatch_deck(text, "/h.spice", 3).split("\n")
+    assert lines[:5] == ["title", ".option seed=3", ".include /h.spice", ".param MC_MM_SWITCH=1", ".include /c.spice"]
+    with pytest.raises(BenchError):
+        characterise.mismatch_deck(text + ".include /h.spice\n", "/h.spice", 3)
+    with pytest.raises(BenchError):
+        characterise.mismatch_deck("title\nbody\n", "/h.spice", 3)
 
 
 # RUNS
