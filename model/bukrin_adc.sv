@@ -26,20 +26,20 @@ module bukrin_adc (
     // The defaults between the markers are written by scripts/model_defaults.py from the model
     // bench at tt (mismatch seed 1); a runner passes every one.
     // DEFAULTS BEGIN
-    real ron_ohm [0:5] = '{79.82, 83.95, 88.20, 92.64, 97.36, 102.42};
-    real hold_delay_s = 1.220e-9;
-    real top_cap_f = 4.839e-12;
-    real weight_p [0:8] = '{0.9715, 1.9414, 3.9160, 7.8273, 15.666, 31.354, 62.736, 125.28, 250.74};
-    real weight_n [0:8] = '{0.9669, 1.9490, 3.9141, 7.8362, 15.684, 31.354, 62.748, 125.32, 250.84};
-    real switch_offset_v = -0.474e-3;
-    real comparator_offset_v = -1.749e-3;
-    real comparator_noise_v = 0.256e-3;
-    real decision_s_1mv = 2.683e-9;
-    real decision_s_10mv = 2.462e-9;
-    real decision_s_100mv = 1.838e-9;
-    real clkc_fall_s = 0.252e-9;
-    real ready_high_s = 0.858e-9;
-    real settle_delay_s = 4.176e-9;
+    real ron_ohm [0:5] = '{79.718, 83.808, 88.034, 92.46, 97.14, 102.14};
+    real weight_p [0:8] = '{0.981299, 1.94785, 3.90968, 7.84236, 15.6672, 31.3772, 62.7439, 125.39, 250.771};
+    real weight_n [0:8] = '{0.976026, 1.97294, 3.91373, 7.84154, 15.6807, 31.3819, 62.7615, 125.354, 250.829};
+    real hold_delay_s = 1.27258e-09;
+    real top_cap_f = 4.82636e-12;
+    real switch_offset_v = -0.0002173;
+    real comparator_offset_v = -0.00174875;
+    real comparator_noise_v = 0.000256056;
+    real decision_s_1mv = 2.73227e-09;
+    real decision_s_10mv = 2.51014e-09;
+    real decision_s_100mv = 1.87786e-09;
+    real clkc_fall_s = 2.5104e-10;
+    real ready_high_s = 8.8839e-10;
+    real settle_delay_s = 4.16882e-09;
     // DEFAULTS END
     real temp_c = 27.0;
     integer seed = 1;
