@@ -119,6 +119,14 @@ model-offset: all
 	BUKRIN_OFFSET_PATH=1 signoff sim signoff/bukrin.toml model --corner tt --out build/model-offset
 	grep -E '^offset_path_' build/model-offset/spec/model/tt/command.log
 
+# LINEARITY
+# DNL and INL over every code of the model with the DAC weights of 30 fixed-seed mismatch
+# samples at tt, the dac_weights bench's samples, and their plot for the datasheet.
+.PHONY: linearity
+linearity: all
+	signoff sim signoff/bukrin.toml dac_weights --corner tt --samples 30 -j 2 --out build/linearity
+	$(PYTHON) scripts/linearity.py build/linearity/spec/dac_weights doc/linearity_tt.png
+
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges, outside CI. The
 # logs go to build/crossings and their figures to doc/crossings.rst.
