@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import model  # noqa: E402
 from measure.bench import SAMPLE, BenchError, Environment, converter_deck, probe_list, rename, run_bench, run_ngspice  # noqa: E402
-from measure.characterise import characterise, mismatch_deck  # noqa: E402
+from measure.characterise import measure_blocks, measure_in_converter_order, mismatch_deck, parameters  # noqa: E402
 from measure.search import bisect_transition  # noqa: E402
 from measure.waves import Waves  # noqa: E402
 
@@ -51,31 +51,54 @@ def offset_path_wanted():
     return text == "1"
 
 
-def seeded_first_decision(env, level, index):
-    """First decision of the converter with the mismatch draw of MISMATCH_SEED, drawn as a
-    sample of signoff's draws it."""
-    signals = ["v(start)", "v(ready)", "v(outp)", "v(outn)"]
-    name = f"search{index:02d}"
+def seeded_converter(env, name, level, signals):
+    """One period of the converter with the mismatch draw of MISMATCH_SEED, as signoff draws its
+    sample of that number."""
     directory = env.directory / "offset_path"
     text = converter_deck(env, name, [level], SAMPLE + 30e-9, probe_list(signals), f"{name}.txt")
     run_ngspice(mismatch_deck(text, env.header, MISMATCH_SEED), name, directory)
-    waves = rename(Waves.read(directory / f"{name}.txt"))
+    return rename(Waves.read(directory / f"{name}.txt"))
+
+
+def seeded_first_decision(env, level, index):
+    waves = seeded_converter(env, f"search{index:02d}", level, ["v(start)", "v(ready)", "v(outp)", "v(outn)"])
     ready = waves.crossings("ready", env.vdd / 2, "rise", SAMPLE)
     if not ready:
         raise BenchError(f"no first decision at {level * 1e3:.4f} mV")
     return int(waves.value_at("outp", ready[0]) > waves.value_at("outn", ready[0]))
 
 
-def offset_path(env, params, conditions):
-    """Mid-scale transitions of the seed-1 converter and the seed-1 model, by one bisection."""
+def seeded_held_difference(env):
+    """The converter's held top-plate difference with both inputs at the common mode, just before
+    its first decision clock, which is its switches' offset."""
+    waves = seeded_converter(env, "held", 0.0, ["v(start)", "v(clkc)", "v(topp)", "v(topn)"])
+    clock = waves.crossings("clkc", env.vdd / 2, "rise", SAMPLE)
+    if not clock:
+        raise BenchError("no decision clock in the held run")
+    moment = clock[0] - 0.1e-9
+    return waves.value_at("topp", moment) - waves.value_at("topn", moment)
+
+
+def offset_path(env, measured, conditions):
+    """Mid-scale transitions of the seed-1 converter and of the model whose offsets come from the
+    offset and weights decks with the converter's seed-1 draw, by one bisection each."""
     lsb = env.lsb
+    figures, _ = measure_in_converter_order(env, env.directory / "offset_path_blocks", MISMATCH_SEED)
+    params = parameters({**measured.figures, **figures})
     bracket = (SEARCH_LOW_LSB * lsb, SEARCH_HIGH_LSB * lsb, SEARCH_RESOLUTION_LSB * lsb)
     low_end, high_end = bisect_transition(lambda level, index: seeded_first_decision(env, level, index), *bracket)
     transistors = (low_end + high_end) / 2
     modelled = model.mid_scale_transition(params, *bracket, env.directory / "offset_path_model", NOISE_SEED,
                                           conditions)
+    block_order = model.mid_scale_transition(measured.parameters, *bracket, env.directory / "offset_path_block_model",
+                                             NOISE_SEED, conditions)
+    held = seeded_held_difference(env)
+    print(f"offset_path_comparator_offset_mv = {params['comparator_offset_v'] * 1e3:.4f}")
+    print(f"offset_path_switch_offset_mv = {params['switch_offset_v'] * 1e3:.4f}")
+    print(f"offset_path_converter_held_mv = {held * 1e3:.4f}")
     print(f"offset_path_transistor_uv = {transistors * 1e6:.2f}")
     print(f"offset_path_model_uv = {modelled * 1e6:.2f}")
+    print(f"offset_path_block_order_model_uv = {block_order * 1e6:.2f}")
     print(f"offset_path_signed_lsb = {(modelled - transistors) / lsb:.3f}")
     print(f"offset_path_lsb = {abs(modelled - transistors) / lsb:.3f}")
 
@@ -87,7 +110,8 @@ def main():
     with_offset_path = offset_path_wanted()
 
     # BLOCK FIGURES
-    params = characterise(env, env.directory / "characterise", mismatch_seed=MISMATCH_SEED)
+    measured = measure_blocks(env, env.directory / "characterise", mismatch_seed=MISMATCH_SEED)
+    params = measured.parameters
     for key in model.KEYS:
         if key not in params:
             raise BenchError(f"the characterisation gave no {key}")
@@ -122,7 +146,7 @@ def main():
 
     # OFFSET PATH
     if with_offset_path:
-        offset_path(env, params, conditions)
+        offset_path(env, measured, conditions)
 
 
 if __name__ == "__main__":

@@ -76,6 +76,69 @@ def mismatch_deck(text, header, seed):
     return "\n".join(lines[:at] + [f".option seed={seed}", include, ".param MC_MM_SWITCH=1"] + lines[at + 1:])
 
 
+# CONVERTER ORDER
+# ngspice draws each device's mismatch from one stream, in the order in which it expands the
+# instances, so a block gets the converter's draw of a seed only where it is expanded after the
+# same devices as in the converter.
+FIXTURE = ROOT / "benches" / "converter_fixture.spice"
+CONVERTER = ROOT / "spice" / "bukrin_adc.spice"
+
+
+def instance_lines(text):
+    """Each subcircuit instance as (first line, last line, name, cell, pin count), continuation
+    lines joined and comments left out."""
+    lines = text.split("\n")
+    found = []
+    for index, line in enumerate(lines):
+        if not line.lower().startswith("x"):
+            continue
+        last = index
+        while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+            last += 1
+        words = " ".join([line] + [more[1:] for more in lines[index + 1:last + 1]]).split()
+        positional = [word for word in words[1:] if "=" not in word]
+        if not positional:
+            raise BenchError(f"instance without a cell: {line.strip()!r}")
+        found.append((index, last, words[0].lower(), positional[-1], len(positional) - 1))
+    return found
+
+
+def converter_ahead(block_instance, fixture=None, converter=None):
+    """(cell, pin count) of every instance that the converter deck expands before one of the
+    converter's own, the fixture's ahead of xdut and then the converter's ahead of the block."""
+    fixture = instance_lines((fixture or FIXTURE.read_text()))
+    inner = instance_lines((converter or CONVERTER.read_text()))
+    fixture_names = [entry[2] for entry in fixture]
+    inner_names = [entry[2] for entry in inner]
+    if "xdut" not in fixture_names or block_instance not in inner_names:
+        raise BenchError(f"the converter has no xdut or no {block_instance}")
+    ahead = fixture[:fixture_names.index("xdut")] + inner[:inner_names.index(block_instance)]
+    return [(cell, pins) for _, _, _, cell, pins in ahead]
+
+
+def converter_order(text, dut_instance, ahead):
+    """The deck with its own instances ahead of dut_instance moved behind the circuit, and idle
+    copies of ahead, every pin grounded, in their place."""
+    lines = text.split("\n")
+    entries = instance_lines(text)
+    names = [entry[2] for entry in entries]
+    if names.count(dut_instance) != 1:
+        raise BenchError(f"the deck has {names.count(dut_instance)} instances {dut_instance}, not one")
+    start = entries[names.index(dut_instance)][0]
+    moved = set()
+    for first, last, _, _, _ in entries:
+        if first < start:
+            moved.update(range(first, last + 1))
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() in (".control", ".end")]
+    if not ends or ends[0] < start:
+        raise BenchError("the deck has no .control or .end after its circuit")
+    dummies = [f"xahead{index} {' '.join(['0'] * pins)} {cell}" for index, (cell, pins) in enumerate(ahead)]
+    kept = [line for index, line in enumerate(lines[:ends[0]]) if index not in moved and index < start]
+    body = lines[start:ends[0]]
+    behind = [lines[index] for index in sorted(moved)]
+    return "\n".join(kept + dummies + body + behind + lines[ends[0]:])
+
+
 def parse_figures(text, names, source):
     """{name: value} of the lines 'name = number'; each name once, finite, on a line of its own."""
     figures = {}
@@ -135,6 +198,25 @@ def run_deck(env, folder, deck, mismatch_seed):
     cpu = run_ngspice(deck_text(env, deck, mismatch_seed), deck.name, directory)
     text = (directory / f"{deck.name}.log").read_text()
     return parse_figures(text, deck.figures, f"deck {deck.name}"), cpu
+
+
+def measure_in_converter_order(env, folder, mismatch_seed):
+    """Figures of the mismatch decks with the converter's draw of mismatch_seed: the offset deck's
+    comparator and the weights deck's switches, DACs and comparator each expanded after the
+    devices that the converter deck expands ahead of them."""
+    places = {"offset": ("xdut", "xcomparator"), "weights": ("xswitch_p", "xswitch_p")}
+    figures = {}
+    cpu = {}
+    for deck in DECKS:
+        if deck.name not in places:
+            continue
+        dut_instance, block_instance = places[deck.name]
+        text = converter_order(deck_text(env, deck, mismatch_seed), dut_instance, converter_ahead(block_instance))
+        directory = Path(folder) / deck.name
+        cpu[deck.name] = run_ngspice(text, deck.name, directory)
+        figures[deck.name] = parse_figures((directory / f"{deck.name}.log").read_text(), deck.figures,
+                                           f"deck {deck.name} in converter order")
+    return figures, cpu
 
 
 def measure_blocks(env, folder, mismatch_seed=None):

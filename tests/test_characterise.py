@@ -180,3 +180,51 @@ def test_call_returns_every_key_and_cpu(tmp_path, monkeypatch):
     assert sorted(measured.parameters) == sorted(KEYS)
     assert all(isinstance(value, float) for value in measured.parameters.values())
     assert measured.cpu == {block.name: 2.5 for block in DECKS}
+
+
+# CONVERTER ORDER
+FIXTURE_TEXT = """vdd vdd 0 1.8
+xbuf_a a 0 0 v v a_out sky130_fd_sc_hd__buf_2
+xbuf_b b 0 0 v v b_out sky130_fd_sc_hd__buf_2
+xdut p n
++ out bukrin_adc
+"""
+CONVERTER_TEXT = """.subckt bukrin_adc P N OUT
+xswitch_p P TP S H V G sample_switch
+xdac_p TP D0 D1
++ V G cdac
+xcomparator TP TN CK OP ON V G comparator
+.ends bukrin_adc
+"""
+
+
+def test_converter_ahead_lists_the_fixture_then_the_converter():
+    ahead = characterise.converter_ahead("xcomparator", FIXTURE_TEXT, CONVERTER_TEXT)
+    assert ahead == [("sky130_fd_sc_hd__buf_2", 6)] * 2 + [("sample_switch", 6), ("cdac", 5)]
+    assert characterise.converter_ahead("xswitch_p", FIXTURE_TEXT, CONVERTER_TEXT) == [("sky130_fd_sc_hd__buf_2", 6)] * 2
+    with pytest.raises(BenchError):
+        characterise.converter_ahead("xready", FIXTURE_TEXT, CONVERTER_TEXT)
+
+
+def test_converter_order_puts_the_copies_first():
+    deck = ("title\n.include /h.spice\nxr a b 0 sky130_fd_pr__res_high_po w=0.35 l=50\n"
+            "xbuf s 0 0 v v t\n+ sky130_fd_sc_hd__buf_2\nxdut a b c comparator\nxload c 0 inv\n"
+            ".control\ntran 1n 10n\n.endc\n.end")
+    text = characterise.converter_order(deck, "xdut", [("sample_switch", 3)]).split("\n")
+    assert text[:6] == ["title", ".include /h.spice", "xahead0 0 0 0 sample_switch", "xdut a b c comparator",
+                        "xload c 0 inv", "xr a b 0 sky130_fd_pr__res_high_po w=0.35 l=50"]
+    assert text[6:9] == ["xbuf s 0 0 v v t", "+ sky130_fd_sc_hd__buf_2", ".control"]
+    with pytest.raises(BenchError):
+        characterise.converter_order(deck, "xmissing", [])
+
+
+def test_the_real_decks_take_the_converter_order(tmp_path):
+    env = environment(tmp_path)
+    for name, dut_instance, block_instance, count in (("offset", "xdut", "xcomparator", 17),
+                                                      ("weights", "xswitch_p", "xswitch_p", 13)):
+        ahead = characterise.converter_ahead(block_instance)
+        assert len(ahead) == count
+        text = characterise.converter_order(deck_text(env, deck(name), 1), dut_instance, ahead)
+        names = [entry[2] for entry in characterise.instance_lines(text)]
+        assert names[:count + 1] == [f"xahead{index}" for index in range(count)] + [dut_instance]
+        assert sorted(names[count:]) == sorted(entry[2] for entry in characterise.instance_lines(deck_text(env, deck(name), 1)))
