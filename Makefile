@@ -113,7 +113,9 @@ model-noise: all
 	done
 
 # OFFSET PATH
-# The mid-scale transition of the converter with mismatch seed 1 at tt against the seed-1 model's.
+# The mid-scale transition of the converter with mismatch seed 1 at tt against the model's, whose
+# offsets come from the offset and weights decks drawn in the converter's order (the model bench
+# with BUKRIN_OFFSET_PATH=1).
 .PHONY: model-offset
 model-offset: all
 	BUKRIN_OFFSET_PATH=1 signoff sim signoff/bukrin.toml model --corner tt --out build/model-offset

@@ -131,6 +131,12 @@ Block runs for the model
   ngspice keeps the first seed option and only warns. The seed option now comes before the
   header's include and the mismatch switch after it; seeds 1, 2 and 3 then give different
   draws.
+* **.noise on a transient operating point at ff_hot.** The operating point that .noise solves
+  for itself failed Newton, gmin stepping and source stepping at the balanced latch, while the
+  same circuit's op and .ac converged directly, and ngspice fell back to a transient. Nodesets
+  at the balanced latch's voltages, even the exact ones, did not help, and the failure follows
+  the noise input (with vinp as the input it converges). A junction gmin of 1e-10 S during the
+  .noise alone converges directly and moves the density by 0.03%.
 
 Real-number model
 -----------------
@@ -147,6 +153,24 @@ Real-number model
   the sine's SNDR came out 1.1 dB above the input-noise formula, since the comparator's noise
   in a SAR acts only near each decision. The test sets kT/C noise for the formula and checks
   the comparator's noise as the share of decisions at one level.
+* **Agreement set by one noise draw.** The model drew kT/C and comparator noise while the
+  transistor runs have none, so the conversion that sits within 0.1 LSB of mid-scale gave 511
+  or 512 with the seed. The accuracy bench now runs the model noiseless and compares its
+  mid-scale transition, found by the same bisection of first decisions, with the transistors'.
+* **Decision-time fit missed its middle point.** A least-squares line in ln(overdrive) through
+  the 1, 10 and 100 mV times missed the 10 mV time by 0.13 ns and made a 10 uV decision about
+  0.47 ns slow. The fit is now a line through the 1 and 10 mV times below 10 mV and through the
+  10 and 100 mV times above, so it meets all three.
+* **Stale defaults.** The figures used without plusargs kept a switch offset of -0.474 mV from
+  before the 20 ps step, against -0.217 mV from the tt run. A script now writes the defaults
+  from the model bench's log at tt, and a test compares them with that record.
+* **The seed-1 blocks are not the seed-1 converter.** ngspice draws every device's mismatch from
+  one stream in the order in which it expands the instances, so a block in its own deck gets
+  another draw than in the converter with the same seed (the seed-1 switch offset went from
+  -0.217 to -0.019 mV with one idle switch expanded ahead of the pair). The seed-1 model put
+  the mid-scale transition at -1501 uV, the seed-1 converter at +1550 uV. For the offset path
+  the offset and weights decks run after idle copies of what the converter expands ahead of
+  their blocks, and the model then lands at +1428 uV, 0.06 LSB from the converter.
 
 Logic flow
 ----------
