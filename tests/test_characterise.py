@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -129,7 +130,7 @@ def test_nominal_and_unmatched_decks_draw_nothing(tmp_path):
 def test_every_printed_name_of_a_template_is_a_figure():
     for block in DECKS:
         assert len(set(block.figures)) == len(block.figures)
-        assert characterise.deck_path(block).exists()
+        assert (characterise.ROOT / block.source).exists()
 
 
 def test_switch_runs_the_sign_off_deck(tmp_path):
@@ -139,6 +140,28 @@ def test_switch_runs_the_sign_off_deck(tmp_path):
     assert f".include {characterise.ROOT}/spice/sample_switch_well.spice" in text
     for figure in ("level_{$count}_v", "ron_{$count}_ohm", "hold_delay_{$count}_ns"):
         assert f'echo "{figure} = ' in text
+
+
+def test_one_deck_a_block_run():
+    # A block run that has a signoff bench uses that bench's deck, and no deck is copied.
+    config = tomllib.loads((characterise.ROOT / "signoff" / "bukrin.toml").read_text())
+    decks = {bench["name"]: bench["deck"] for bench in config["bench"] if "deck" in bench}
+    assert deck("offset").source == decks["offset"]
+    assert deck("noise").source == decks["noise"]
+    assert deck("switch").source == decks["switch"]
+    bench_texts = {(characterise.ROOT / path).read_text().split("\n", 1)[1] for path in decks.values()}
+    for path in sorted((characterise.ROOT / "benches" / "blocks").glob("*.sp")):
+        assert path.read_text().split("\n", 1)[1] not in bench_texts, path.name
+
+
+def test_a_drawn_deck_has_its_seed_before_the_header():
+    text = "title\n.include /h.spice\n.include /c.spice\nbody\n"
+    lines = characterise.mismatch_deck(text, "/h.spice", 3).split("\n")
+    assert lines[:5] == ["title", ".option seed=3", ".include /h.spice", ".param MC_MM_SWITCH=1", ".include /c.spice"]
+    with pytest.raises(BenchError):
+        characterise.mismatch_deck(text + ".include /h.spice\n", "/h.spice", 3)
+    with pytest.raises(BenchError):
+        characterise.mismatch_deck("title\nbody\n", "/h.spice", 3)
 
 
 # RUNS
@@ -167,3 +190,64 @@ def test_call_returns_every_key_and_cpu(tmp_path, monkeypatch):
     assert sorted(measured.parameters) == sorted(KEYS)
     assert all(isinstance(value, float) for value in measured.parameters.values())
     assert measured.cpu == {block.name: 2.5 for block in DECKS}
+
+
+# CONVERTER ORDER
+FIXTURE_TEXT = """vdd vdd 0 1.8
+xbuf_a a 0 0 v v a_out sky130_fd_sc_hd__buf_2
+xbuf_b b 0 0 v v b_out sky130_fd_sc_hd__buf_2
+xdut p n
++ out bukrin_adc
+"""
+CONVERTER_TEXT = """.subckt bukrin_adc P N OUT
+xswitch_p P TP S H V G sample_switch
+xdac_p TP D0 D1
++ V G cdac
+xcomparator TP TN CK OP ON V G comparator
+.ends bukrin_adc
+"""
+
+
+def test_converter_ahead_lists_the_fixture_then_the_converter():
+    ahead = characterise.converter_ahead("xcomparator", FIXTURE_TEXT, CONVERTER_TEXT)
+    assert ahead == [("sky130_fd_sc_hd__buf_2", 6)] * 2 + [("sample_switch", 6), ("cdac", 5)]
+    assert characterise.converter_ahead("xswitch_p", FIXTURE_TEXT, CONVERTER_TEXT) == [("sky130_fd_sc_hd__buf_2", 6)] * 2
+    with pytest.raises(BenchError):
+        characterise.converter_ahead("xready", FIXTURE_TEXT, CONVERTER_TEXT)
+
+
+def test_converter_order_puts_the_copies_first():
+    deck = ("title\n.include /h.spice\nxr a b 0 sky130_fd_pr__res_high_po w=0.35 l=50\n"
+            "xbuf s 0 0 v v t\n+ sky130_fd_sc_hd__buf_2\nxdut a b c comparator\nxload c 0 inv\n"
+            ".control\ntran 1n 10n\n.endc\n.end")
+    text = characterise.converter_order(deck, "xdut", [("sample_switch", 3)]).split("\n")
+    assert text[:6] == ["title", ".include /h.spice", "xahead0 0 0 0 sample_switch", "xdut a b c comparator",
+                        "xload c 0 inv", "xr a b 0 sky130_fd_pr__res_high_po w=0.35 l=50"]
+    assert text[6:9] == ["xbuf s 0 0 v v t", "+ sky130_fd_sc_hd__buf_2", ".control"]
+    with pytest.raises(BenchError):
+        characterise.converter_order(deck, "xmissing", [])
+
+
+def test_the_real_decks_take_the_converter_order(tmp_path):
+    env = environment(tmp_path)
+    for name, dut_instance, block_instance, count in (("offset", "xdut", "xcomparator", 17),
+                                                      ("weights", "xswitch_p", "xswitch_p", 13)):
+        ahead = characterise.converter_ahead(block_instance)
+        assert len(ahead) == count
+        text = characterise.converter_order(deck_text(env, deck(name), 1), dut_instance, ahead)
+        names = [entry[2] for entry in characterise.instance_lines(text)]
+        assert names[:count + 1] == [f"xahead{index}" for index in range(count)] + [dut_instance]
+        assert sorted(names[count:]) == sorted(entry[2] for entry in characterise.instance_lines(deck_text(env, deck(name), 1)))
+
+
+def test_converter_includes_are_anchored(tmp_path):
+    (tmp_path / "wrapper.spice").write_text("* wrapper\n")
+    top = ".include wrapper.spice\n.subckt top a b\nx1 a b wrapper\n.ends\n"
+    assert characterise.converter_includes(top, tmp_path) == [f".include {tmp_path / 'wrapper.spice'}"]
+    with pytest.raises(BenchError):
+        characterise.converter_includes(".include absent.spice\n", tmp_path)
+
+
+def test_the_converter_defines_its_switch_wrapper():
+    lines = characterise.converter_includes()
+    assert any(line.endswith("/spice/sample_switch_well.spice") for line in lines)
