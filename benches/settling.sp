@@ -4,27 +4,6 @@
 .include $ROOT/build/logic/sar_logic.spice
 .include $ROOT/benches/converter_fixture.spice
 
-* STIMULUS
-* -0.98 V converted first, so the array starts the step from a real conversion's end state
-.param test_en=0 test_en_end=1 tc9=0 tc8=0 tc7=0 tc6=0 tc5=0 tc4=0 tc3=0 tc2=0 tc1=0 tc0=0
-vinp vinp_src 0 pwl(0 {vcm-0.49} 270n {vcm-0.49} 271n {vcm+0.49})
-vinn vinn_src 0 pwl(0 {vcm+0.49} 270n {vcm+0.49} 271n {vcm-0.49})
-vstart start_src 0 pulse(0 {vdd} 20n 1n 1n 59n 250n)
-vrst_n rst_n_src 0 pwl(0 0 30n 0 31n {vdd})
-.save v(start) v(vinp_src) v(vinn_src) v(xdut.topp) v(xdut.topn) v(done) v(vdd)
-
-.option klu trtol=1 bypass=1
-
-.control
-tran 1n 340n 0 2n
-let half = v(vdd)[0] / 2
-meas tran t_done when v(done)=$&half rise=1
-meas tran t_sample when v(start)=$&half fall=2
-let sample = v(xdut.topp) - v(xdut.topn)
-let source = v(vinp_src) - v(vinn_src)
-meas tran held find sample at=$&t_sample
-meas tran wanted find source at=$&t_sample
-let error_mv = abs(held - wanted) * 1e3
-echo "error_mv = $&error_mv"
-.endc
+.param start_period=250n track_time=60n
+.include $ROOT/benches/settling_step.spice
 .end
