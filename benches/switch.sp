@@ -40,6 +40,7 @@ IFORCE 0 top pwl(0 0 {lead+20n} 0 {lead+21n} {iforce})
 .control
 save v(vin) v(top) v(src) v(track) v(hold) v(half) v(low) v(refs) v(vdds) i(vdds)
 save v(xdut.xswitch.g) v(xdut.bst) v(xdut.xswitch.bot) v(xdut.xswitch.x) v(xdut.xswitch.p) v(xdut.xswitch.trackb)
+save v(xdut.xswitch.mid)
 tran 10p 1270n
 
 * GATE STRESS
@@ -57,7 +58,8 @@ end
 echo "vgs_max_v = $&vgs_max"
 
 * Every pair of terminals of every device, and those pairs that touch the boosted nodes G, BST and X
-let pairs = vector(28)
+let mid = v(xdut.xswitch.mid)
+let pairs = vector(33)
 let pairs[0] = vecmax(abs(g - v(vin)))
 let pairs[1] = vecmax(abs(g - v(top)))
 let pairs[2] = vecmax(abs(v(vin) - v(top)))
@@ -71,24 +73,29 @@ let pairs[9] = vecmax(abs(g - bst))
 let pairs[10] = vecmax(abs(bst - v(vdds)))
 let pairs[11] = vecmax(abs(x - g))
 let pairs[12] = vecmax(abs(x - bst))
-let pairs[13] = vecmax(abs(x - bot))
-let pairs[14] = vecmax(abs(p - x))
-let pairs[15] = vecmax(abs(p - bot))
-let pairs[16] = vecmax(abs(p - v(vdds)))
-let pairs[17] = vecmax(abs(g - p))
-let pairs[18] = vecmax(abs(tb - p))
-let pairs[19] = vecmax(abs(p))
-let pairs[20] = vecmax(abs(tb - v(vdds)))
-let pairs[21] = vecmax(abs(v(track) - tb))
-let pairs[22] = vecmax(abs(v(track) - v(vdds)))
-let pairs[23] = vecmax(abs(v(track)))
-let pairs[24] = vecmax(abs(v(hold) - p))
-let pairs[25] = vecmax(abs(v(hold) - tb))
-let pairs[26] = vecmax(abs(v(track) - v(hold)))
-let pairs[27] = vecmax(abs(v(hold)))
+let pairs[13] = vecmax(abs(x - v(vin)))
+let pairs[14] = vecmax(abs(x - v(vdds)))
+let pairs[15] = vecmax(abs(x - mid))
+let pairs[16] = vecmax(abs(mid - v(vdds)))
+let pairs[17] = vecmax(abs(p - mid))
+let pairs[18] = vecmax(abs(mid - bot))
+let pairs[19] = vecmax(abs(p - bot))
+let pairs[20] = vecmax(abs(p - v(vdds)))
+let pairs[21] = vecmax(abs(g - p))
+let pairs[22] = vecmax(abs(tb - p))
+let pairs[23] = vecmax(abs(p))
+let pairs[24] = vecmax(abs(tb - v(vdds)))
+let pairs[25] = vecmax(abs(v(track) - tb))
+let pairs[26] = vecmax(abs(v(track) - v(vdds)))
+let pairs[27] = vecmax(abs(v(track)))
+let pairs[28] = vecmax(abs(v(hold) - p))
+let pairs[29] = vecmax(abs(v(hold) - tb))
+let pairs[30] = vecmax(abs(v(track) - v(hold)))
+let pairs[31] = vecmax(abs(v(hold)))
+let pairs[32] = vecmax(abs(v(track) - p))
 let stress_max = vecmax(pairs)
 echo "stress_max_v = $&stress_max"
-let boosted = vector(11)
+let boosted = vector(12)
 let boosted[0] = pairs[0]
 let boosted[1] = pairs[1]
 let boosted[2] = pairs[3]
@@ -99,7 +106,8 @@ let boosted[6] = pairs[11]
 let boosted[7] = pairs[12]
 let boosted[8] = pairs[13]
 let boosted[9] = pairs[14]
-let boosted[10] = pairs[17]
+let boosted[10] = pairs[15]
+let boosted[11] = pairs[21]
 let stress_boosted = vecmax(boosted)
 echo "stress_boosted_v = $&stress_boosted"
 

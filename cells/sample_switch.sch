@@ -118,9 +118,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 -680 2 0 {name=l23 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1780 -650 0 0 {name=l24 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 1820 -620 2 0 {name=l25 sig_type=std_logic lab=BOT}
+C {devices/lab_pin.sym} 1820 -620 2 0 {name=l25 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1820 -650 2 0 {name=l26 sig_type=std_logic lab=VSS}
-T {minimum: holds X at the bottom plate while the gate is high} 1860 -695 0 0 0.2 0.2 {}
+T {minimum: holds X at the input while the gate is high; the input, not the bottom plate, so that in hold it sees VDD - VIN, not VDD} 1860 -695 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=MX2
 L=0.15
 W=0.42
@@ -133,11 +133,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -430 2 0 {name=l27 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1820 -430 2 0 {name=l27 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l28 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 1820 -370 2 0 {name=l29 sig_type=std_logic lab=BOT}
 C {devices/lab_pin.sym} 1820 -400 2 0 {name=l30 sig_type=std_logic lab=VSS}
-T {minimum: opens MSW once P has precharged the gate from VDD} 1860 -445 0 0 0.2 0.2 {}
+T {minimum: opens MSW once P has precharged the gate from VDD, through MXC} 1860 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=MBOT
 L=0.15
 W=1.5
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 120 -430 2 0 {name=l31 sig_type=std_logic lab=BOT}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l32 sig_type=std_logic lab=TRACKB}
 C {devices/lab_pin.sym} 120 -370 2 0 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -400 2 0 {name=l34 sig_type=std_logic lab=VSS}
-T {W=1.5: the bottom plate falls with the gate but not ahead of it, which keeps MIN and MX1 within VDD} 160 -445 0 0 0.2 0.2 {}
+T {W=1.5: the bottom plate falls with the gate but not ahead of it, which keeps MIN within VDD} 160 -445 0 0 0.2 0.2 {}
 T {GATE PULL-DOWN} 0 -260 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=MCAS
 L=0.15
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 1020 430 2 0 {name=l53 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 400 2 0 {name=l54 sig_type=std_logic lab=VSS}
 T {L=0.5: slow TRACKB fall keeps the bottom plate grounded while the gate starts to rise} 1060 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=MHP
-L=0.3
+L=0.36
 W=0.42
 nf=1
 mult=1
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 1820 -130 2 0 {name=l55 sig_type=std_logic lab=TRACKB}
 C {devices/lab_pin.sym} 1780 -100 0 0 {name=l56 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 1820 -70 2 0 {name=l57 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1820 -100 2 0 {name=l58 sig_type=std_logic lab=VDD}
-T {L=0.3: weak pull-up, HOLD rises 0.21 ns after the gate passes 0.4 V at ff_hot} 1860 -145 0 0 0.2 0.2 {}
+T {L=0.36: weak pull-up, HOLD rises at least 1.8 ns after TRACK falls at ss_hot, and after the gate passes 0.4 V} 1860 -145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=MHN1
 L=0.15
 W=0.42
@@ -297,3 +297,38 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 650 0 0 {name=CH model=cap_mim_m3_1 W=2 L
 C {devices/lab_pin.sym} 1800 620 2 0 {name=l67 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1800 680 2 0 {name=l68 sig_type=std_logic lab=VSS}
 T {MIM 2 x 2, about 9 fF: holds HOLD low while P falls and sets part of the HOLD margin} 1860 605 0 0 0.2 0.2 {}
+T {X PULL-DOWN CASCODE AND P DUMMY} 2500 -1060 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -400 0 0 {name=MXC
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218 pd=1.42
+as=0.1218 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 -430 2 0 {name=l69 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 2580 -400 0 0 {name=l70 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2620 -370 2 0 {name=l71 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} 2620 -400 2 0 {name=l72 sig_type=std_logic lab=VSS}
+T {minimum: splits X from the grounded bottom plate at the start of tracking, so MX2 sees VDD - Vt and MXC about Vt} 2660 -445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 150 0 0 {name=MDUM
+L=3
+W=0.42
+nf=1
+mult=1
+ad=0.1218 pd=1.42
+as=0.1218 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 120 2 0 {name=l73 sig_type=std_logic lab=P}
+C {devices/lab_pin.sym} 2580 150 0 0 {name=l74 sig_type=std_logic lab=TRACK}
+C {devices/lab_pin.sym} 2620 180 2 0 {name=l75 sig_type=std_logic lab=P}
+C {devices/lab_pin.sym} 2620 150 2 0 {name=l76 sig_type=std_logic lab=VSS}
+T {L=3: its channel forms as TRACK rises and lifts P and the gate by 20 mV or more before TRACKB falls, which would otherwise drive them 20 mV below ground at ff} 2660 105 0 0 0.2 0.2 {}

@@ -91,8 +91,8 @@ rect mcon 1.415 14.035 1.585 14.205
 rect m1 1.355 14.005 1.645 14.235
 
 # N ROW
-nfet MIN 3.79 1      ;# W=1: bottom plate follows VIN within 1 ns
-nfet MX1 5.37 0.42   ;# minimum: holds X at the bottom plate
+nfet MX1 3.79 0.42   ;# minimum: holds X at the input
+nfet MXC 5.37 0.42   ;# minimum: cascode from X to the bottom plate
 nfet MX2 6.95 0.42   ;# minimum: opens MSW once P has precharged the gate
 nfet MBOT 8.53 1.5   ;# W=1.5: bottom plate falls with the gate, not ahead of it
 nfet MCAS 10.11 3    ;# W=3: P follows the gate down
@@ -100,30 +100,48 @@ nfet MPD 11.69 1     ;# W=1: P lags the gate, cascode below 1.98 V
 nfet MHN1 13.27 0.42 ;# minimum: HOLD falls one gate delay after TRACK
 nfet MHN2 14.85 1    ;# W=1: HOLD low until P nears the threshold
 nfet MIN2 16.605 0.42 0.5 ;# L=0.5: slow TRACKB fall
+nfet MDUM 20.5 0.42 3 ;# L=3: lifts P as TRACK rises, ahead of the TRACKB kick
 
 # VSS rail; sources on VSS run down to it through their ring
-rect m1 2.9 -0.115 17.685 0.115
+rect m1 2.9 -0.115 22.4 0.115
 foreach {x w} {8.75 1.5 11.91 1 13.05 0.42 15.07 1 16.21 0.42} {vline $x 0 [expr {4.2 - $w}]}
+vline 20.5 0 3.3
 
-# MX1 and MX2 have equal rings, whose bottom metal would stop 0.05 um apart
+# MIN sits below MX1, where the row has room for its 1 um. Its gate joins the G drop of MX1
+# on metal2, and its bottom-plate side rises on metal2 to the BOT track.
+put MIN nfet_01v8 3.79 1.36 w 1 l 0.15 nf 1 botc 0 viagb 100 glc 0 ;# W=1: bottom plate follows VIN within 1 ns
+rect m1 2.37 0.705 3.685 1.705
+cut1 3.79 2.05
+rect m2 3.66 2.05 3.92 4.55
+cut1 3.79 4.55
+cut1 4.0 0.95
+rect m2 3.84 0.82 5.13 1.08
+rect m2 4.87 0.82 5.13 5.35
+
+# MX1, MXC and MX2 have equal rings, whose bottom metal would stop 0.05 um apart
+rect m1 4.43 3.105 4.73 3.335
 rect m1 6.0 3.105 6.3 3.335
 
 # Shared drains and sources meet on the ring line between them
-rect m1 2.37 3.115 3.685 4.115
+rect m1 2.37 3.695 3.685 4.115
 foreach {x1 x2 ring net} {
-    3.895 5.265 4.58 BOT
-    5.475 6.845 6.16 X
+    3.895 5.265 4.58 X
     7.055 8.425 7.74 BOT
     9.205 10.005 9.32 G
     10.215 11.585 10.90 P
     13.375 14.745 14.06 HOLD
     16.885 17.685 17.57 TRACKB
+    18.62 18.97 18.74 P
+    22.03 22.38 22.26 P
 } {
     rect m1 $x1 3.695 $x2 4.115
     drop $ring 3.695 $net
 }
 
-foreach {x net} {3.79 G 5.37 G 6.95 P 8.53 TRACKB 10.11 VDD 11.69 TRACKB 13.27 TRACK 14.85 P 16.605 TRACK} {
+# MX2 reaches X through MXC, so their shared side is MID and has no drop
+rect m1 5.475 3.695 6.845 4.115
+
+foreach {x net} {3.79 G 5.37 VDD 6.95 P 8.53 TRACKB 10.11 VDD 11.69 TRACKB 13.27 TRACK 14.85 P 16.605 TRACK 20.5 TRACK} {
     ngate $x $net
 }
 
@@ -135,7 +153,7 @@ pfet MSW 6.555 2     ;# W=2: lifts the gate to VIN + VDD in about 0.3 ns
 pfet MCHG 8.135 1    ;# W=1: recharges Cb within the hold phase
 pfet MPP 12.085 0.84 0.15 1 ;# W=0.84: P precharges the gate from VDD
 pfet MIP 13.665 1.5  ;# W=1.5: fast TRACKB rise
-pfet MHP 15.32 0.42 0.3 ;# L=0.3: weak HOLD pull-up
+pfet MHP 15.32 0.42 0.36 ;# L=0.36: weak HOLD pull-up, HOLD 1.8 ns after TRACK at ss_hot
 
 # Sources on BST and VDD rise to their ring
 foreach {x w} {5.195 0.42 6.335 2 7.915 1 12.305 0.84 13.445 1.5} {vline $x [expr {9.2 + $w}] [expr {$pbottom + $w + 1.31}]}
@@ -162,15 +180,14 @@ foreach {x net} {4.975 G 6.555 X 8.135 G 12.085 TRACKB 13.665 TRACK 15.32 P} {
 # CHANNEL
 span BOT 4.58 8.14
 span X 4.185 6.555
-span P 6.95 15.32
-span TRACK 13.27 17.8
+span P 6.95 22.26
+span TRACK 13.27 20.5
 span G 1.5 9.32
 span HOLD 14.06 17.8
 span TRACKB 8.53 17.57
-span VDD 8.925 12.875
+span VDD 5.37 12.875
 
-pair G 4.975 5.37
-pair X 6.16 6.555
+pair X 4.185 4.58
 pair P 10.90 11.295
 pair TRACKB 11.69 12.085
 pair TRACK 13.27 13.665
