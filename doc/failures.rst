@@ -17,6 +17,17 @@ Sampling switch
   now has a weak pull-up, a strong pull-down from the protected node and a small MIM load.
 * **Gate-source peak of 1.91 V at ff_hot.** The bootstrap capacitor was too large; 12 x 12 um
   became 7 x 7 um and the switch was widened to 12 um.
+* **X 2.035 V above the bottom plate at ff.** In hold X sits at the boosted node, exactly VDD
+  above the grounded bottom plate, and MX1 and MX2 spanned the two. When tracking starts, the
+  gate's precharge lifts X about 50 mV above BST through MX's channel, the overlaps of MX1 and
+  MX2 and a 1 fF wire, before MX1 and MX2 conduct. Slowing the precharge, a wider MX and
+  reordering the pull-down only reduced it, since the static margin was 0.3 mV. MX1 now returns
+  X to the input, and MX2 reaches X through a cascode with its gate at VDD, so no device spans X
+  and the bottom plate.
+* **Gate and P 24 mV below ground on the TRACK edge at ff.** TRACKB's fall reaches P through MPD
+  and MPP and through wires while MPD weakens, and the gate follows through MCAS, which puts more
+  than VDD across MCHG, MCAS and MX1. A dummy nfet on P, gated by TRACK with a 3 um channel, lifts
+  P first. The X change let HOLD rise 0.2 ns sooner at ss_hot, so MHP became 0.36 um long.
 
 DAC
 ---
@@ -255,5 +266,9 @@ CPU time
 Open
 ----
 
+* **Boosted devices at 1.984 V at ff.** When the input falls 1 V in 1 ns during the hold phase,
+  the switch's gate overlap drives the gate 3.9 mV below ground through MCAS and MPD (about
+  1 kOhm), which puts VDD plus that across MCHG and MCAS. MPD four times and MCAS three times
+  wider still leave 1.1 mV; ``switch_stress_crossing`` stays in ``signoff/pending``.
 * **CI time.** The whole check still takes longer than 30 minutes on 8 cores (README, CPU
   time); ``ci_time`` stays in ``signoff/pending``.
