@@ -2,10 +2,11 @@ Bukrin datasheet
 ================
 
 10-bit, 4.0 MS/s asynchronous SAR ADC in SKY130 (sky130A), the shared converter behind the
-channel multiplexer of a neural recording chip.
+channel multiplexer of a neural recording chip, with a second range at 2.0 MS/s for its
+64-channel mode.
 
 Every figure on this sheet names the run that made it and says whether it comes from the
-real-number model, from the schematic, or from an extracted layout. ``CI of 308eafe``
+real-number model, from the schematic, or from an extracted layout. ``CI of 72b660b``
 means the whole ``.ci/run`` of that commit on a clean clone with an empty HOME. In that run the
 comparator, the ready detector, the sampling switches and every kit cell are simulated from
 their extracted layouts (capacitance only), the logic is the OpenROAD flow's final netlist with
@@ -17,11 +18,13 @@ Features
 --------
 
 - 10 bits, 4.0 MS/s from one 4.0 MHz START clock; the converter times its own ten decisions.
+- A 2.0 MS/s range from a 2.0 MHz START clock, with a track phase of 60 ns to 250 ns.
 - ±1.0 V differential input around 0.9 V, sampled by bootstrapped NMOS switches on the top
   plates of a binary MIM DAC with split halves, so the comparator's common mode stays put.
 - StrongARM comparator and a ready detector whose delay gives the DAC its settling time.
 - DAC-hold test mode: one comparison of the held input against the transition of any code.
-- 1.62 V to 1.98 V, 0 to 85 C; power 104.9 uW at tt (CI of 308eafe, schematic).
+- 1.62 V to 1.98 V, 0 to 85 C; power 104.8 uW at 4.0 MS/s and 52.4 uW at 2.0 MS/s at
+  tt (CI of 72b660b, schematic), 26.2 pJ a conversion at either rate.
 - A real-number SystemVerilog model (``model/bukrin_adc.sv``) that instantiates the logic as
   built and takes its parameters from block simulations at the corner.
 
@@ -126,7 +129,7 @@ Operating conditions
      - 0.9 V
      - each input through 500 ohm with 1 ns edges
    * - START
-     - 4.0 MHz, 60 ns high
+     - 4.0 MHz, 60 ns high; or 2.0 MHz, 60 ns to 250 ns high
      - the digital inputs through sky130_fd_sc_hd__buf_2 cells
    * - Output load
      - 10 fF
@@ -145,7 +148,37 @@ figure that the range has no row for, and a blank typical value a row that is no
 
 .. main characteristics: begin
 
-Not yet written: no run has judged the 2.0 MS/s rows.
+Written by ``scripts/results_table.py`` from the values that signoff judged in the whole ``.ci/run`` of commit 72b660b on a clean clone with an empty HOME (36 minutes on 8 cores).
+
++----------------------------------------+--------+---------------------------------------+---------------------------------------+
+| Characteristic                         | Unit   | 4.0 MS/s                              | 2.0 MS/s                              |
+|                                        |        +--------+--------+--------+------------+--------+--------+--------+------------+
+|                                        |        | Min    | Typ    | Max    | Netlist    | Min    | Typ    | Max    | Netlist    |
++========================================+========+========+========+========+============+========+========+========+============+
+| Accuracy spread                        | LSB    | 0      | 0      | 1      | schematic  | 0      |        | 0      | schematic  |
++----------------------------------------+--------+--------+--------+--------+------------+--------+--------+--------+------------+
+| Gain error                             | %      | 1.671  | 2.105  | 2.539  | schematic  | 1.671  |        | 2.539  | schematic  |
++----------------------------------------+--------+--------+--------+--------+------------+--------+--------+--------+------------+
+| Settling error, 1.96 V step            | mV     | 0.0041 | 0.0085 | 0.0105 | schematic  | 0.0086 |        | 0.0099 | schematic  |
++----------------------------------------+--------+--------+--------+--------+------------+--------+--------+--------+------------+
+| Last decision after the sample edge    | ns     | 116.6  |        | 117.8  | schematic  | –      | –      | –      | –          |
++----------------------------------------+--------+--------+--------+--------+------------+--------+--------+--------+------------+
+| Power at tt                            | uW     | 104.8  | 104.8  | 104.8  | schematic  | 52.4   | 52.4   | 52.4   | schematic  |
++----------------------------------------+--------+--------+--------+--------+------------+--------+--------+--------+------------+
+| Comparator offset, worst of 30         | mV     | 3.936  | 3.936  | 3.936  | configured | 3.936  | 3.936  | 3.936  | configured |
++----------------------------------------+--------+--------+--------+--------+------------+--------+--------+--------+------------+
+| Comparator noise, estimate from .noise | mV rms | 0.2561 | 0.2561 | 0.3096 | configured | 0.2561 | 0.2561 | 0.3096 | configured |
++----------------------------------------+--------+--------+--------+--------+------------+--------+--------+--------+------------+
+| SNDR, real-number model                | dB     | 59.82  | 60.14  | 60.14  | schematic  | 59.82  | 60.24  | 60.24  | schematic  |
++----------------------------------------+--------+--------+--------+--------+------------+--------+--------+--------+------------+
+| Switch on-resistance                   | ohm    | 128.5  |        | 155.8  | configured | 156    |        | 156    | configured |
++----------------------------------------+--------+--------+--------+--------+------------+--------+--------+--------+------------+
+| Transfer, end-point deviation          | LSB    | 0.5714 | 0.5714 | 0.5714 | schematic  | –      | –      | –      | –          |
++----------------------------------------+--------+--------+--------+--------+------------+--------+--------+--------+------------+
+| Model agreement, codes                 | LSB    | 0      | 0      | 1      | schematic  | –      | –      | –      | –          |
++----------------------------------------+--------+--------+--------+--------+------------+--------+--------+--------+------------+
+| Model agreement, transitions           | LSB    | 0      | 0      | 0.063  | schematic  | –      | –      | –      | –          |
++----------------------------------------+--------+--------+--------+--------+------------+--------+--------+--------+------------+
 
 .. main characteristics: end
 
@@ -157,7 +190,7 @@ from the real-number model with its parameters from that corner's block runs, an
 
 .. results table: begin
 
-Written by ``scripts/results_table.py`` from the values that signoff judged in the whole ``.ci/run`` of commit 308eafe on a clean clone with an empty HOME (45 minutes on 8 cores).
+Written by ``scripts/results_table.py`` from the values that signoff judged in the whole ``.ci/run`` of commit 72b660b on a clean clone with an empty HOME (36 minutes on 8 cores).
 
 ``signoff/bukrin.toml``
 
@@ -184,7 +217,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      - ``accuracy.gain_error_pct``
      - ≤ 3 %
      - 2.105
-     - 1.834
+     - 1.671
      - 1.671
      - 2.539
      - schematic
@@ -199,23 +232,23 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - settling
      - ``settling.error_mv``
      - ≤ 0.98 mV
-     - 0.0035
-     - 0.0068
-     - 0.0068
-     - 0.007
+     - 0.0085
+     - 0.0105
+     - 0.0086
+     - 0.0041
      - schematic
    * - last_bit
      - ``accuracy.last_bit_ns``
      - ≤ 170 ns
      -
-     - 125
-     - 117
+     - 116.6
+     - 117.8
      -
      - schematic
    * - offset
      - ``offset.offset_mv``
      - ≤ 12 mV
-     - 3.875
+     - 3.936
      -
      -
      -
@@ -223,7 +256,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - dac_hold
      - ``dac_hold.max_diff_lsb``
      - ≤ 1 LSB
-     - 0
+     - 0.25
      -
      -
      -
@@ -231,7 +264,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - power
      - ``accuracy.power_uw``
      - ≤ 160 uW
-     - 104.9
+     - 104.8
      -
      -
      -
@@ -239,7 +272,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - transfer
      - ``transfer.inl_lsb``
      - ≤ 2 LSB
-     - 1.071
+     - 0.5714
      -
      -
      -
@@ -255,26 +288,26 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - sndr
      - ``model.sndr_db``
      - ≥ 56 dB
-     - 60.09
-     - 59.65
-     - 59.97
-     - 59.72
+     - 60.14
+     - 59.82
+     - 60.04
+     - 59.9
      - schematic
    * - sndr_stretch
      - ``model.sndr_db``
      - ≥ 58.5 dB, stretch
-     - 60.09
-     - 59.65
-     - 59.97
-     - 59.72
+     - 60.14
+     - 59.82
+     - 60.04
+     - 59.9
      - schematic
    * - agreement
      - ``accuracy.model_error_lsb``
      - ≤ 1 LSB
+     - 0
      - 1
      - 1
-     - 1
-     - 1
+     - 0
      - schematic
    * - logic_bench
      - ``logic.failures``
@@ -351,15 +384,15 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - dac_dnl
      - ``dac_weights.dnl_lsb``
      - ≤ 0.5 LSB
-     - 0.0955
-     - 0.1315
-     - 0.1012
+     - 0.0961
+     - 0.1321
+     - 0.1005
      - 0.1883
      - schematic
    * - dac_dnl_mismatch
      - ``dac_weights.dnl_lsb``
      - ≤ 0.5 LSB
-     - 0.219
+     - 0.2918
      -
      -
      -
@@ -367,7 +400,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - switch_offset
      - ``dac_weights.switch_offset_mv``
      - ≤ 1 mV
-     - 0.3496
+     - 0.5175
      -
      -
      -
@@ -393,7 +426,7 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      - ≥ 511 and ≤ 512
      - 511
      - 511
-     - 511
+     - 512
      - 511
      - schematic
    * - mid_code_mismatches
@@ -415,17 +448,17 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - done_setup_fast
      - ``accuracy.done_after_result_ns``
      - ≥ 0.3 ns
-     - 1.178
+     - 1.184
      -
      -
-     - 0.849
+     - 0.846
      - schematic
    * - done_setup_slow
      - ``accuracy.done_after_result_ns``
      - ≥ 0.6 ns
      -
-     - 2.019
-     - 1.961
+     - 2.018
+     - 1.962
      -
      - schematic
    * - done_setup_test
@@ -436,13 +469,69 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      -
      -
      - schematic
+   * - model_transition
+     - ``accuracy.model_transition_lsb``
+     - ≤ 0.25 LSB
+     - 0
+     - 0.063
+     - 0.063
+     - 0.063
+     - schematic
    * - dac_margin
      - ``accuracy.dac_margin_ns``
      - ≥ 0.5 ns
-     - 3.216
-     - 4.783
-     - 4.785
-     - 2.206
+     - 3.219
+     - 4.794
+     - 4.788
+     - 2.156
+     - schematic
+   * - range_spread
+     - ``range.spread_lsb``
+     - ≤ 1 LSB
+     -
+     - 0
+     -
+     - 0
+     - schematic
+   * - range_gain_error
+     - ``range.gain_error_pct``
+     - ≤ 3 %
+     -
+     - 1.671
+     -
+     - 2.539
+     - schematic
+   * - range_completed
+     - ``range.completed``
+     - ≥ 8 conversions
+     -
+     - 8
+     -
+     - 8
+     - schematic
+   * - range_power
+     - ``range.power_uw``
+     - ≤ 45 uW
+     - 52.4
+     -
+     -
+     -
+     - schematic
+   * - settling_long_track
+     - ``settling_long_track.error_mv``
+     - ≤ 0.98 mV
+     -
+     -
+     -
+     - 0.0099
+     - schematic
+   * - settling_range
+     - ``settling_range.error_mv``
+     - ≤ 0.98 mV
+     -
+     -
+     - 0.0086
+     -
      - schematic
    * - logic_gates
      - ``logic_gates.code_errors``
@@ -488,17 +577,25 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      - ``switch.ron_ohm``
      - ≤ 200 ohm
      -
-     - 146.2
-     - 174.4
+     - 128.5
+     - 155.8
+     -
+     - configured
+   * - switch_ron_range
+     - ``switch.ron_long_track_ohm``
+     - ≤ 200 ohm
+     -
+     -
+     - 156
      -
      - configured
    * - switch_vgs
      - ``switch.vgs_max_v``
      - ≤ 1.98 V
-     - 1.575
-     - 1.448
-     - 1.455
-     - 1.712
+     - 1.654
+     - 1.512
+     - 1.515
+     - 1.805
      - configured
    * - switch_droop
      - ``switch.droop_lsb``
@@ -540,6 +637,14 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      -
      -
      - configured
+   * - sndr_range
+     - ``model.sndr_range_db``
+     - ≥ 56 dB
+     - 60.24
+     - 59.82
+     - 59.96
+     - 59.94
+     - schematic
    * - flow_pulse_width
      - ``flow.pulse_width_slack_ns``
      - ≥ 0 ns
@@ -567,23 +672,23 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - flow_ready_high_fast
      - ``accuracy.ready_high_min_ns``
      - ≥ 0.6 ns
-     - 0.924
+     - 0.923
      -
      -
-     - 0.656
+     - 0.654
      - schematic
    * - flow_ready_high_slow
      - ``accuracy.ready_high_min_ns``
      - ≥ 1.25 ns
      -
-     - 1.435
-     - 1.354
+     - 1.434
+     - 1.363
      -
      - schematic
    * - flow_bit_fast
      - ``accuracy.ready_period_min_ns``
      - ≥ 5 ns
-     - 6.878
+     - 6.879
      -
      -
      - 5.294
@@ -593,23 +698,23 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
      - ≥ 9.5 ns
      -
      - 10.09
-     - 10.16
+     - 10.22
      -
      - schematic
    * - flow_hold_delay_fast
      - ``accuracy.hold_delay_ns``
      - ≥ 0.8 ns
-     - 1.273
+     - 1.349
      -
      -
-     - 0.857
+     - 0.925
      - schematic
    * - flow_hold_delay_slow
      - ``accuracy.hold_delay_ns``
      - ≥ 1.8 ns
      -
-     - 2.096
-     - 1.89
+     - 2.199
+     - 1.934
      -
      - schematic
    * - flow_td_slow
@@ -689,15 +794,93 @@ Written by ``scripts/results_table.py`` from the values that signoff judged in t
    * - cell_ron
      - ``switch_cell.ron_ohm``
      - ≤ 200 ohm
-     - 102.4
-     - 146.2
-     - 174.4
-     - 100.3
+     - 93.52
+     - 128.5
+     - 155.9
+     - 93.94
      - layout
 
 .. results table: end
 
 Unmet rows and open items are listed under Limitations below.
+
+Power
+-----
+
+Nothing draws current between conversions, so the energy a conversion sets the power at every
+rate. ``make power-breakdown`` converts five levels at tt at each rate with every block on its
+own supply and takes power over whole periods (commit be07284, extracted core and kit cells,
+logic as routed, DAC schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - 4.0 MS/s, 60 ns track
+     - 2.0 MS/s, 250 ns track
+     - Energy a conversion
+   * - Logic
+     - 46.83 uW
+     - 23.42 uW
+     - 11.71 pJ
+   * - Comparator
+     - 19.66 uW
+     - 9.84 uW
+     - 4.91 pJ
+   * - Ready detector
+     - 15.10 uW
+     - 7.55 uW
+     - 3.77 pJ
+   * - Reference (VREFP)
+     - 14.89 uW
+     - 7.45 uW
+     - 3.72 pJ
+   * - DAC drivers (VDD)
+     - 5.48 uW
+     - 2.74 uW
+     - 1.37 pJ
+   * - Sampling switches
+     - 2.81 uW
+     - 1.41 uW
+     - 0.70 pJ
+   * - Total
+     - 104.77 uW
+     - 52.40 uW
+     - 26.19 pJ
+
+The 2.0 MS/s range misses its 45 uW row (``range_power``), which leaves 22.5 pJ a conversion.
+
+Linearity
+---------
+
+The DNL and INL over every code come from the measured DAC weights (``dac_weights`` bench at tt,
+30 fixed-seed mismatch samples) at the transitions that the noiseless model turns at
+(``make linearity`` on commit be07284):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Weights
+     - DNL
+     - INL
+   * - Nominal (no mismatch)
+     - 0.096 LSB
+     - 0.141 LSB
+   * - Worst of 30 samples
+     - 0.292 LSB (sample 18)
+     - 0.300 LSB (sample 8)
+
+.. figure:: linearity_tt.png
+
+   DNL and INL against code at tt, for the nominal weights and the sample of the largest INL.
+   ``make linearity`` on commit be07284, DAC schematic with the extracted switches and
+   comparator as its load.
+
+The ``transfer`` row is not the converter's INL. It reads the end-point deviation of 15 DC
+codes, and each code carries its own quantization of up to half an LSB, end points included.
+Through the tt weights the 15 levels alone read 0.571 LSB, exactly the figure of the
+``transfer`` bench in the CI of 72b660b, so that row shows the quantization of its 15 codes and
+not the DAC's INL.
 
 Timing
 ------
@@ -713,12 +896,12 @@ Timing
    CODE    ===== previous code ================================================X== new
    DONE    ‾‾‾‾‾‾‾‾‾‾‾‾\___________________________________________________/‾‾‾‾\__
 
-In the accuracy run at tt (CI of 308eafe, extracted core and kit cells, logic as routed) each bit's CLKC period is 7.02 ns for the first and 8.48 ns for the ninth, and the near-mid-scale conversion makes its last decision 79.4 ns after the sample edge. The last decision of any conversion comes 125.0 ns after the sample edge at ss_cold and 117.0 ns at ss_hot (row ``last_bit``, at most 170 ns). READY stays high at least 0.656 ns and its rising edges come at least 5.29 ns apart at ff_hot. DONE rises at least 1.18 ns after the last CODE bit at tt, 0.85 ns at ff_hot, 2.02 ns at ss_cold and 1.96 ns at ss_hot, and 1.22 ns after TEST_OUT in DAC-hold mode at tt.
+In the accuracy run at tt (CI of 72b660b, extracted core and kit cells, logic as routed) each bit's CLKC period is 7.02 ns for the first and 8.56 ns for the ninth, and the near-mid-scale conversion makes its last decision 79.5 ns after the sample edge. The last decision of any conversion comes 116.6 ns after the sample edge at ss_cold and 117.8 ns at ss_hot (row ``last_bit``, at most 170 ns). READY stays high at least 0.654 ns and its rising edges come at least 5.29 ns apart at ff_hot. DONE rises at least 1.18 ns after the last CODE bit at tt, 0.85 ns at ff_hot, 2.02 ns at ss_cold and 1.96 ns at ss_hot, and 1.22 ns after TEST_OUT in DAC-hold mode at tt. At 2.0 MS/s the conversion is the same, and the converter waits for START after DONE: the last decision comes 116.3 ns after the sample edge at ss_cold and 63.1 ns at ff_hot (``range`` bench).
 
 .. figure:: conversion_tt.png
 
    One conversion: the top-plate difference halving bit by bit, CLKC, READY and DONE.
-   Accuracy run at tt in the CI of 308eafe, extracted comparator, ready detector, switches and kit cells, logic as routed, drawn by ``scripts/plot_conversion.py``.
+   Accuracy run at tt in the CI of 72b660b, extracted comparator, ready detector, switches and kit cells, logic as routed, drawn by ``scripts/plot_conversion.py``.
 
 DAC-hold test procedure
 -----------------------
@@ -754,17 +937,20 @@ Verilog (``iverilog -g2012``) and models:
 - the DAC as the held difference minus the measured differential step of each switched half,
   so the attenuation by the top-plate parasitic and the capacitor mismatch are in it;
 - the comparator's offset, its noise (the ``.noise`` estimate, drawn at every decision) and its
-  decision time, a line in ln(1 mV / overdrive) through the times at 1, 10 and 100 mV;
+  decision time, a line in ln(1 mV / overdrive) through the 1 and 10 mV times below 10 mV
+  and through the 10 and 100 mV times above;
 - the ready detector: CLKC falls a measured delay after READY rises, the comparator output
   stays high for READY's measured high time, and CLKC and SETTLED rise TD after READY falls;
 - DAC-hold mode, which comes from the logic itself.
 
 Its figures are plusargs, ``+bukrin_NAME=VALUE``; without them the model uses those of the
-block runs at tt. ``+bukrin_seed=N`` seeds its noise, and ``+bukrin_temp_c`` sets the
-temperature of kT/C. A chip simulation at another corner takes the figures that
+model bench's block runs at tt, written into it by ``scripts/model_defaults.py``.
+``+bukrin_seed=N`` seeds its noise, ``+bukrin_temp_c`` sets the temperature of kT/C, and
+``+bukrin_noise=0`` leaves out kT/C and comparator noise. The driver takes the START period and
+track time as ``+drive_period_ns`` and ``+drive_track_ns``, for the 2.0 MS/s range. A chip simulation at another corner takes the figures that
 ``measure/characterise.py`` prints for it (``benches/blocks/run.py`` under ``signoff sim``).
 
-.. list-table:: Figures from the block runs of the accuracy bench (nominal, no mismatch; CI of 308eafe)
+.. list-table:: Figures from the block runs of the accuracy bench (nominal, no mismatch; CI of 72b660b)
    :header-rows: 1
 
    * - Figure
@@ -774,16 +960,16 @@ temperature of kT/C. A chip simulation at another corner takes the figures that
      - ff_hot
      - Netlist
    * - Switch on-resistance, 0.4 V to 1.4 V (ohm)
-     - 79.7 to 102.1
-     - 98.2 to 146.0
-     - 121.2 to 174.2
-     - 84.5 to 100.3
+     - 75.1 to 93.4
+     - 90.5 to 128.5
+     - 112.5 to 155.8
+     - 81.0 to 93.7
      - extracted switch
    * - Hold delay, START falling to HOLD, least over six levels (ns)
-     - 1.27
-     - 2.10
-     - 1.89
-     - 0.86
+     - 1.35
+     - 2.20
+     - 1.93
+     - 0.92
      - extracted switch
    * - Held top-plate capacitance (pF)
      - 4.83
@@ -793,9 +979,9 @@ temperature of kT/C. A chip simulation at another corner takes the figures that
      - DAC schematic, extracted loads
    * - Bit-8 step, P side (LSB)
      - 250.74
-     - 251.61
+     - 251.60
      - 251.63
-     - 249.66
+     - 249.65
      - DAC schematic, extracted loads
    * - Comparator noise (mV rms, estimate from .noise)
      - 0.256
@@ -829,12 +1015,12 @@ Plots
 .. figure:: transfer_tt.png
 
    Transfer at tt: 15 DC levels from -0.875 V + 0.5 LSB in steps of 0.125 V, and each code's
-   distance from the end-point line. Transfer bench at tt in the CI of 308eafe, extracted core and kit cells, logic as routed, drawn by ``scripts/plot_transfer.py``.
+   distance from the end-point line, which is the quantization of the 15 codes. Transfer bench at tt in the CI of 72b660b, extracted core and kit cells, logic as routed, drawn by ``scripts/plot_transfer.py``.
 
 .. figure:: model_spectrum_tt.png
 
    Spectrum of the real-number model at tt, 4096 points, -1 dBFS at 1.901 MHz.
-   Model bench at tt in the CI of 308eafe: SNDR 60.09 dB, block figures from that corner's runs with mismatch seed 1. The largest spur, 79.2 dB below the fundamental at 1.507 MHz, is the fifth harmonic folded back. Drawn by ``scripts/plot_spectrum.py``.
+   Model bench at tt in the CI of 72b660b: SNDR 60.14 dB, block figures from that corner's runs with mismatch seed 1. The largest spur, 81.8 dB below the fundamental at 1.507 MHz, is the fifth harmonic folded back. Drawn by ``scripts/plot_spectrum.py``.
 
 .. figure:: layout_comparator.png
 
@@ -855,10 +1041,13 @@ Limitations
   simulated from its schematic with estimated wiring. The logic is simulated from the OpenROAD
   flow's final netlist, its kit cells extracted from the kit's own layouts and each net with its
   extracted capacitance, but its routed layout is not yet assembled with the drawn cells.
-- At ff, 1.98 V, 85 C with capacitors high, a crossing outside the sign-off corners, the
-  sampling switch puts 2.018 V across its X node and the bootstrap capacitor's bottom plate,
-  over 1.98 V (``switch_stress_crossing``).
+- At ff, 1.98 V, 85 C (ff_hot, and with capacitors high at a crossing outside the sign-off
+  corners) the largest voltage on a boosted device of the sampling switch is 1.984 V against
+  1.98 V, when the input falls 1 V in 1 ns during the hold phase and the gate dips 3.9 mV below
+  ground (``switch_stress_crossing``). The gate-source and gate-drain voltages stay at 1.805 V.
+- The 2.0 MS/s range draws 52.4 uW at tt against its 45 uW row (``range_power``), since
+  a conversion takes 26.2 pJ at either rate.
 - Comparator noise is an estimate from ``.noise``; ngspice has no periodic noise analysis.
   The model draws it at every decision.
-- The whole CI run takes 45 minutes on 8 cores against the 30 minutes aimed at
-  (``ci_time``, CI of 308eafe).
+- The whole CI run takes 36 minutes on 8 cores against the 30 minutes aimed at
+  (``ci_time``, CI of 72b660b).

@@ -6,8 +6,10 @@ limits and the plan alone. Its cases were worked by hand, with no simulation. A 
 of the plan added two cases (S1 and S2 below), and a review of the first circuit, worked from
 its netlists, logic and benches, added R10 to R15. A review of the whole converter, from its
 netlists, layouts, logs and short runs, added R16 to R25, and a review of the plan beyond the
-specification added R26 to R28. Each case that held is listed here with the
-change it caused and the run that now covers it. Benches are named as in
+specification added R26 to R28. A review of the logic as routed added R29 to R37, and a review
+of the plan for the drawn DAC and the energy work R38 to R47. Each case that held is listed
+here with the change it caused and the run that now covers it. The serious cases of the last
+two reviews whose work is not built yet are listed as open, with the run that will cover them. Benches are named as in
 ``signoff/bukrin.toml`` and figures as ``bench.figure``.
 
 .. list-table::
@@ -214,6 +216,41 @@ change it caused and the run that now covers it. Benches are named as in
        ``flow_settled_fall_slow``. In the CI of 308eafe the pulse-width slack is 0.150 ns and
        SETTLED falls 0.417 to 0.570 ns after OUTP at tt and ff_hot and 0.857 to 0.875 ns at
        ss_cold and ss_hot.
+   * - R20
+     - Magic extracts the boosted n-well (BST) by area only, so about 7 fF of its sidewall
+       junction shared the bootstrap charge unseen. With it the switch's on-resistance at ss_hot
+       rose from 174 to 198 ohm against the 200 ohm row.
+     - Moderate
+     - The switch has a BST pin, and ``spice/sample_switch_well.spice`` puts the kit's n-well
+       junction (area 16.16 um2, perimeter 18.22 um of the drawn well) beside every instance.
+       The bootstrap capacitor grew from 7 x 7 to 7 x 11 um, which brings the margin back.
+     - ``switch`` at ss_cold and ss_hot, and ``switch_cell`` in ``signoff/sample_switch.toml``:
+       128.5 and 155.8 ohm at ss_cold and ss_hot (``switch``), 128.5 and 155.9 ohm (``switch_cell``), in the CI of 72b660b. The 2.0 MS/s range's ``switch.ron_long_track_ohm`` at the end of a 250 ns
+       track phase (row ``switch_ron_range``): 156.0 ohm at ss_hot in the same run.
+   * - R21
+     - The agreement row was set by the model's noise draw on the near-mid-scale conversion, so
+       it read 1 LSB whether the model was exact or 0.9 LSB off.
+     - Moderate
+     - The accuracy bench runs the model noiseless for its comparison, and finds the model's
+       mid-scale transition by the same bisection of first decisions in Icarus as the
+       transistors'.
+     - ``accuracy.model_error_lsb`` (row ``agreement``) and ``accuracy.model_transition_lsb``
+       (row ``model_transition``, at most 0.25 LSB) at every corner: 0, 1, 1 and 0 LSB for the codes and 0, 0.063, 0.063 and 0.063 LSB for the transitions at tt, ss_cold, ss_hot and ff_hot in the CI of 72b660b.
+   * - R22
+     - No check exercised the model's offset and mismatch path, so a wrong sign or scale would
+       pass every row.
+     - Moderate
+     - ``make model-offset`` compares the mid-scale transition of the seed-1 converter at tt
+       with that of the seed-1 model. ngspice draws mismatch in the order in which it expands
+       devices, so the target runs the block decks behind idle copies of what the converter
+       expands ahead of each block, and gets the converter's own draw.
+     - ``make model-offset``: on commit be07284 the seed-1 converter turns at -1257.3 uV and the seed-1 model, with the converter's draw, at -1379.4 uV (0.062 LSB apart). The README records the run.
+   * - R23
+     - The model's default switch offset was stale (-0.474 mV against -0.206 mV).
+     - Moderate
+     - ``scripts/model_defaults.py`` writes the defaults from the model bench's log at tt.
+     - ``tests/test_model_defaults.py`` compares the defaults with ``tests/cases/model_defaults_tt.log``
+       and runs the model on them.
    * - R24
      - The HOLD delay figure took the largest delay over the input levels, while its rows are
        lower bounds.
@@ -222,17 +259,27 @@ change it caused and the run that now covers it. Benches are named as in
      - ``tests/test_characterise.py``; ``accuracy.hold_delay_ns`` against ``flow_hold_delay_fast``
        and ``flow_hold_delay_slow`` at every corner: 1.273, 2.096, 1.890 and 0.857 ns at tt,
        ss_cold, ss_hot and ff_hot in the CI of 308eafe.
+   * - R25
+     - The decision-time fit missed its 10 mV point by 0.13 ns. The ``.noise`` run's operating
+       point converged only through ngspice's transient fallback.
+     - Moderate
+     - The decision time is a line in ln(1 mV / overdrive) through the 1 and 10 mV points below
+       10 mV and through the 10 and 100 mV points above. The ``.noise`` analysis adds a
+       junction gmin of 1e-10 S, which moves the density by 0.03% and converges at every corner.
+     - ``tests/test_model.py`` (the three points within 0.05 ns, bends either way); ``noise`` at
+       every corner with no fallback note: 0.256, 0.292, 0.275 and 0.310 mV at tt, ss_cold, ss_hot and ff_hot in the CI of 72b660b.
    * - R26
      - CI could not reach 30 minutes if the cost cut covered only the landed rows.
      - Serious
-     - The check was profiled and the cost of a converter run cut where it could be measured:
-       huge pages for the ngspice heap, transfer in two parts side by side, the accuracy bench's
-       search beside its longer half, and six converter jobs at once. The step limit, the
-       integration method and the included cells were measured and left, since none saved
-       time.
-     - The README's CPU section, with the CI of 308eafe: 45.4 minutes on 8 cores, 70 to 75 CPU
-       seconds a conversion. The 30-minute aim and the 40 CPU seconds a conversion are not met,
-       and ``ci_time`` stays in ``signoff/pending``.
+     - Open. The check was profiled and the cost of a converter run cut where it could be
+       measured: huge pages for the ngspice heap, transfer in two parts side by side, the
+       accuracy bench's search beside its longer half, and six converter jobs at once. The step
+       limit, the integration method and the included cells were measured and left, since none
+       saved time. The 2.0 MS/s range runs eight conversions at three corners and two settling
+       decks, about a tenth of the check's ngspice time.
+     - The README's CPU section, with the CI of 72b660b: 36.2 minutes on 8 cores, 38 to 41 CPU
+       seconds a conversion on that machine, and the cores busy from 3.8 to 32.4 minutes. The
+       30-minute aim is not met, and ``ci_time`` stays in ``signoff/pending``.
    * - R27
      - A 0.3 ns DONE margin is below a receiver's setup time at the slow corners.
      - Moderate
@@ -247,3 +294,59 @@ change it caused and the run that now covers it. Benches are named as in
      - ``tests/test_logic_netlist.py``: the alphabetical netlist comes out in RTL order, and a
        swapped port list, a renamed port and a width mismatch each fail. ``logic_gates`` at tt on
        the flow's netlist, no error in the CI of 308eafe.
+   * - R29
+     - The flow's one slow library is the 100 C one, while ss_cold is slower, and the cold
+       library fails the decision flip-flops' minimum pulse width by 0.125 ns with the slow
+       figures.
+     - Serious
+     - Open. The flow gets a slow-cold run on the kit's ss_n40C_1v60 library with ss_cold's own
+       figures, each held by a row at ss_cold, and its setup, hold and pulse-width figures
+       become the least over both slow runs and the fast one.
+     - Not built yet. The ``flow`` bench will print the figures of the cold run.
+   * - R30
+     - clear_n breaks the library's slew and capacitance limits at 29 pins, and no figure reads
+       them.
+     - Serious
+     - Open. clear_n is to be driven within the limits, sized or split before the clock tree
+       step, and the flow bench is to print the counts of max-slew, max-capacitance and
+       max-fanout violations with rows at zero.
+     - Not built yet. The ``flow`` bench will carry the counts.
+   * - R38
+     - The drawn array's top plate can by itself fail the gain-error row at ff_hot, which leaves
+       the array about 17 fF a side.
+     - Serious
+     - Open, with the drawn DAC. Its own row holds the extracted top-plate capacitance to nets
+       that do not switch to 12 fF a side.
+     - Not built yet. The drawn cell's own configuration will carry that row, and
+       ``accuracy.gain_error_pct`` at ff_hot the converter's.
+   * - R39
+     - Magic reads metal4 over a unit as extra array capacitance, since its technology gives
+       capm no part in the parasitics, which hides 5 to 10 fF of the real parasitic.
+     - Serious
+     - Open, with the drawn DAC. Identical metal4 over every unit, and one unit extracted with
+       and without its strap to show the phantom apart.
+     - Not built yet. The drawn cell's row.
+   * - R40
+     - Both circuit faults on the DAC go dead once the array is drawn, since they patch only the
+       schematic.
+     - Serious
+     - Open, with the drawn DAC. Each fault patches the layout script and the schematic
+       together, so LVS still matches and the named row catches it.
+     - Not built yet. The faults check of ``signoff/bukrin.toml``.
+   * - R41
+     - Per-bit clock gates save little with the kit's cells, while the logic's 11.7 pJ a
+       conversion is the largest share of the converter's 26.2 pJ.
+     - Serious
+     - Open, with the energy step. It starts from a per-cell account of the logic at tt, checked
+       against a transient with the cell groups on their own supply branches. Until then the
+       2.0 MS/s range's power row (``range_power``, 52.40 uW against 45 uW at tt in the CI of
+       72b660b) stays in ``signoff/pending``.
+     - ``make power-breakdown`` on be07284 gives each block's energy a conversion at both rates
+       (logic 11.7, comparator 4.9, ready detector 3.8, reference 3.7, DAC drivers 1.4, switches
+       0.7 pJ at tt). The per-cell account is not built yet.
+   * - R42
+     - A clock gate on OUTP or OUTN would silently stop the flow's checks of the decision
+       flip-flops.
+     - Serious
+     - Open, with the energy step. No clock gate is used today.
+     - Not built yet. The ``flow`` bench, once gates are in.

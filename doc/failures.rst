@@ -287,6 +287,19 @@ CPU time
   about 20% (``odd_code`` at tt on 2df568a, 100 s of analysis against 84 s with the kit's SPICE
   cells, the two run side by side). The cut therefore does not reach 40 s a conversion.
 
+64-channel range
+----------------
+
+* **A copied top level lost its include.** The switch's well junction came in as a wrapper that
+  ``spice/bukrin_adc.spice`` includes by a relative name. ngspice finds it beside the top level,
+  but the power breakdown writes a copy of the top level with its supplies split into the run
+  folder, where the include was not found and ngspice stopped. The copy now takes each relative
+  include from the top level's own folder, and so do the idle copies of the offset path's
+  converter order.
+* **Power at 2.0 MS/s.** The range's power at tt is 52.4 uW against its 45 uW row, with 26.2 pJ
+  a conversion at both rates. Nothing draws current between conversions, so only less energy a
+  conversion will meet the row. It stays in ``signoff/pending`` for the energy step.
+
 Open
 ----
 

@@ -6,7 +6,8 @@ converts 128 channels at 30 kS/s each. Bootstrapped switches sample a differenti
 ±1.0 V around 0.9 V onto the top plates of a binary-weighted MIM DAC, a StrongARM latch
 decides, and a ready detector starts each next bit, so the converter times its own ten
 decisions and needs no bit clock. A DAC-hold test mode lets a production tester measure the
-DAC through the comparator, one comparison for each start pulse.
+DAC through the comparator, one comparison for each start pulse. A second range serves a
+64-channel mode at 2.0 MS/s, with a track phase of 60 ns to 250 ns.
 
 ```
                 VREFP VREFN                         DP[8:0] DN[8:0]
@@ -31,7 +32,7 @@ rising edge. Both hold until the next conversion ends.
 ![One conversion at tt](doc/conversion_tt.png)
 
 The figure is the third conversion of the accuracy bench at tt (+0.9 V, code 982) in the whole
-`.ci/run` of commit 308eafe, with the comparator, ready detector, switches and kit cells
+`.ci/run` of commit 72b660b, with the comparator, ready detector, switches and kit cells
 extracted and the logic as routed, drawn by `scripts/plot_conversion.py` from that run's waveform
 table. DONE rises about 87 ns after the sample edge.
 
@@ -39,7 +40,9 @@ table. DONE rises about 87 ns after the sample edge.
 
 The comparator, the ready detector and the sampling switches are drawn in Magic (layout/) and
 every converter bench simulates their extracted netlists, capacitance only, as it does every
-kit cell of the logic, the fixtures and the block benches from the kit's own layout. The DAC is
+kit cell of the logic, the fixtures and the block benches from the kit's own layout. Each
+extracted switch carries the kit's junction of its boosted n-well beside it
+(`spice/sample_switch_well.spice`), since Magic extracts that well by area alone. The DAC is
 simulated from its schematic, the logic from the OpenROAD flow's final netlist with each net's
 extracted capacitance, and the top level carries estimated wire loads for the routes between
 blocks. In the tables, `layout` marks a figure whose
@@ -52,25 +55,25 @@ Rows with samples give the worst of their 30 fixed-seed mismatch samples. The no
 estimate from .noise, as ngspice has no periodic noise analysis.
 
 <!-- results table: begin -->
-Written by `scripts/results_table.py` from the values that signoff judged in the whole `.ci/run` of commit 308eafe on a clean clone with an empty HOME (45 minutes on 8 cores).
+Written by `scripts/results_table.py` from the values that signoff judged in the whole `.ci/run` of commit 72b660b on a clean clone with an empty HOME (36 minutes on 8 cores).
 
 `signoff/bukrin.toml`
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
 | accuracy_spread | `accuracy.spread_lsb` | ≤ 1 LSB | 0 | 1 | 0 | 0 | schematic |
-| gain_error | `accuracy.gain_error_pct` | ≤ 3 % | 2.105 | 1.834 | 1.671 | 2.539 | schematic |
+| gain_error | `accuracy.gain_error_pct` | ≤ 3 % | 2.105 | 1.671 | 1.671 | 2.539 | schematic |
 | completed | `accuracy.completed` | ≥ 32 conversions | 32 | 32 | 32 | 32 | schematic |
-| settling | `settling.error_mv` | ≤ 0.98 mV | 0.0035 | 0.0068 | 0.0068 | 0.007 | schematic |
-| last_bit | `accuracy.last_bit_ns` | ≤ 170 ns |  | 125 | 117 |  | schematic |
-| offset | `offset.offset_mv` | ≤ 12 mV | 3.875 |  |  |  | configured |
-| dac_hold | `dac_hold.max_diff_lsb` | ≤ 1 LSB | 0 |  |  |  | schematic |
-| power | `accuracy.power_uw` | ≤ 160 uW | 104.9 |  |  |  | schematic |
-| transfer | `transfer.inl_lsb` | ≤ 2 LSB | 1.071 |  |  |  | schematic |
+| settling | `settling.error_mv` | ≤ 0.98 mV | 0.0085 | 0.0105 | 0.0086 | 0.0041 | schematic |
+| last_bit | `accuracy.last_bit_ns` | ≤ 170 ns |  | 116.6 | 117.8 |  | schematic |
+| offset | `offset.offset_mv` | ≤ 12 mV | 3.936 |  |  |  | configured |
+| dac_hold | `dac_hold.max_diff_lsb` | ≤ 1 LSB | 0.25 |  |  |  | schematic |
+| power | `accuracy.power_uw` | ≤ 160 uW | 104.8 |  |  |  | schematic |
+| transfer | `transfer.inl_lsb` | ≤ 2 LSB | 0.5714 |  |  |  | schematic |
 | comparator_noise | `noise.vn_mv` | ≤ 0.5 mV rms, stretch | 0.2561 | 0.2922 | 0.2746 | 0.3096 | configured |
-| sndr | `model.sndr_db` | ≥ 56 dB | 60.09 | 59.65 | 59.97 | 59.72 | schematic |
-| sndr_stretch | `model.sndr_db` | ≥ 58.5 dB, stretch | 60.09 | 59.65 | 59.97 | 59.72 | schematic |
-| agreement | `accuracy.model_error_lsb` | ≤ 1 LSB | 1 | 1 | 1 | 1 | schematic |
+| sndr | `model.sndr_db` | ≥ 56 dB | 60.14 | 59.82 | 60.04 | 59.9 | schematic |
+| sndr_stretch | `model.sndr_db` | ≥ 58.5 dB, stretch | 60.14 | 59.82 | 60.04 | 59.9 | schematic |
+| agreement | `accuracy.model_error_lsb` | ≤ 1 LSB | 0 | 1 | 1 | 0 | schematic |
 | logic_bench | `logic.failures` | ≤ 0 | 0 |  |  |  | configured |
 | logic_reset | `logic.unknown_outputs` | ≤ 0 | 0 |  |  |  | configured |
 | flow_setup | `flow.setup_slack_ns` | ≥ 0 ns | 0.2998 |  |  |  | configured |
@@ -80,39 +83,48 @@ Written by `scripts/results_table.py` from the values that signoff judged in the
 | mode_change_firings | `mode_change.ready_pulses` | ≥ 1 and ≤ 1 | 1 |  |  |  | schematic |
 | mode_change_done | `mode_change.done_held` | ≥ 1 | 1 |  |  |  | schematic |
 | dac_step | `dac_step.settle_ns` | ≤ 3 ns |  | 2.354 |  | 1.327 | schematic |
-| dac_dnl | `dac_weights.dnl_lsb` | ≤ 0.5 LSB | 0.0955 | 0.1315 | 0.1012 | 0.1883 | schematic |
-| dac_dnl_mismatch | `dac_weights.dnl_lsb` | ≤ 0.5 LSB | 0.219 |  |  |  | schematic |
-| switch_offset | `dac_weights.switch_offset_mv` | ≤ 1 mV | 0.3496 |  |  |  | schematic |
+| dac_dnl | `dac_weights.dnl_lsb` | ≤ 0.5 LSB | 0.0961 | 0.1321 | 0.1005 | 0.1883 | schematic |
+| dac_dnl_mismatch | `dac_weights.dnl_lsb` | ≤ 0.5 LSB | 0.2918 |  |  |  | schematic |
+| switch_offset | `dac_weights.switch_offset_mv` | ≤ 1 mV | 0.5175 |  |  |  | schematic |
 | code_mismatches | `accuracy.code_mismatches` | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
 | mid_done | `accuracy.mid_done` | ≥ 1 | 1 | 1 | 1 | 1 | schematic |
-| mid_code | `accuracy.mid_code` | ≥ 511 and ≤ 512 | 511 | 511 | 511 | 511 | schematic |
+| mid_code | `accuracy.mid_code` | ≥ 511 and ≤ 512 | 511 | 511 | 512 | 511 | schematic |
 | mid_code_mismatches | `accuracy.mid_code_mismatches` | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
 | both_fired | `accuracy.both_fired` | ≤ 0 | 0 | 0 | 0 | 0 | schematic |
-| done_setup_fast | `accuracy.done_after_result_ns` | ≥ 0.3 ns | 1.178 |  |  | 0.849 | schematic |
-| done_setup_slow | `accuracy.done_after_result_ns` | ≥ 0.6 ns |  | 2.019 | 1.961 |  | schematic |
+| done_setup_fast | `accuracy.done_after_result_ns` | ≥ 0.3 ns | 1.184 |  |  | 0.846 | schematic |
+| done_setup_slow | `accuracy.done_after_result_ns` | ≥ 0.6 ns |  | 2.018 | 1.962 |  | schematic |
 | done_setup_test | `dac_hold.done_after_result_ns` | ≥ 0.3 ns | 1.221 |  |  |  | schematic |
-| dac_margin | `accuracy.dac_margin_ns` | ≥ 0.5 ns | 3.216 | 4.783 | 4.785 | 2.206 | schematic |
+| model_transition | `accuracy.model_transition_lsb` | ≤ 0.25 LSB | 0 | 0.063 | 0.063 | 0.063 | schematic |
+| dac_margin | `accuracy.dac_margin_ns` | ≥ 0.5 ns | 3.219 | 4.794 | 4.788 | 2.156 | schematic |
+| range_spread | `range.spread_lsb` | ≤ 1 LSB |  | 0 |  | 0 | schematic |
+| range_gain_error | `range.gain_error_pct` | ≤ 3 % |  | 1.671 |  | 2.539 | schematic |
+| range_completed | `range.completed` | ≥ 8 conversions |  | 8 |  | 8 | schematic |
+| range_power | `range.power_uw` | ≤ 45 uW | 52.4 |  |  |  | schematic |
+| settling_long_track | `settling_long_track.error_mv` | ≤ 0.98 mV |  |  |  | 0.0099 | schematic |
+| settling_range | `settling_range.error_mv` | ≤ 0.98 mV |  |  | 0.0086 |  | schematic |
 | logic_gates | `logic_gates.code_errors` | ≤ 0 | 0 | 0 |  | 0 | configured |
 | strobe_level | `logic_gates.strobe_peak_share` | ≥ 0.9 |  | 1 |  |  | configured |
 | strobe_edge | `logic_gates.strobe_edge_ns` | ≤ 1.5 ns |  | 1.238 |  |  | configured |
 | test_strobe_level | `logic_gates.test_strobe_peak_share` | ≥ 0.9 |  | 1 |  |  | configured |
 | test_strobe_edge | `logic_gates.test_strobe_edge_ns` | ≤ 1.5 ns |  | 0.5067 |  |  | configured |
-| switch_ron | `switch.ron_ohm` | ≤ 200 ohm |  | 146.2 | 174.4 |  | configured |
-| switch_vgs | `switch.vgs_max_v` | ≤ 1.98 V | 1.575 | 1.448 | 1.455 | 1.712 | configured |
+| switch_ron | `switch.ron_ohm` | ≤ 200 ohm |  | 128.5 | 155.8 |  | configured |
+| switch_ron_range | `switch.ron_long_track_ohm` | ≤ 200 ohm |  |  | 156 |  | configured |
+| switch_vgs | `switch.vgs_max_v` | ≤ 1.98 V | 1.654 | 1.512 | 1.515 | 1.805 | configured |
 | switch_droop | `switch.droop_lsb` | ≤ 0.1 LSB |  |  |  | 0.06502 | configured |
 | decision_time | `comparator_timing.decision_1mv_ns` | ≤ 4 ns |  | 3.53 | 3.754 |  | configured |
 | settling_delay | `comparator_timing.td_ns` | ≤ 6.6 ns |  | 6.152 |  |  | configured |
 | settling_cover_fast | `comparator_timing.td_ns` | ≥ 2 ns |  |  |  | 3.137 | configured |
 | settling_cover_slow | `comparator_timing.td_ns` | ≥ 3.5 ns |  | 6.152 |  |  | configured |
+| sndr_range | `model.sndr_range_db` | ≥ 56 dB | 60.24 | 59.82 | 59.96 | 59.94 | schematic |
 | flow_pulse_width | `flow.pulse_width_slack_ns` | ≥ 0 ns | 0.1495 |  |  |  | configured |
 | flow_settled_fall_fast | `comparator_timing.settled_fall_ns` | ≤ 0.6 ns | 0.5695 |  |  | 0.4166 | configured |
 | flow_settled_fall_slow | `comparator_timing.settled_fall_ns` | ≤ 0.9 ns |  | 0.8567 | 0.8748 |  | configured |
-| flow_ready_high_fast | `accuracy.ready_high_min_ns` | ≥ 0.6 ns | 0.924 |  |  | 0.656 | schematic |
-| flow_ready_high_slow | `accuracy.ready_high_min_ns` | ≥ 1.25 ns |  | 1.435 | 1.354 |  | schematic |
-| flow_bit_fast | `accuracy.ready_period_min_ns` | ≥ 5 ns | 6.878 |  |  | 5.294 | schematic |
-| flow_bit_slow | `accuracy.ready_period_min_ns` | ≥ 9.5 ns |  | 10.09 | 10.16 |  | schematic |
-| flow_hold_delay_fast | `accuracy.hold_delay_ns` | ≥ 0.8 ns | 1.273 |  |  | 0.857 | schematic |
-| flow_hold_delay_slow | `accuracy.hold_delay_ns` | ≥ 1.8 ns |  | 2.096 | 1.89 |  | schematic |
+| flow_ready_high_fast | `accuracy.ready_high_min_ns` | ≥ 0.6 ns | 0.923 |  |  | 0.654 | schematic |
+| flow_ready_high_slow | `accuracy.ready_high_min_ns` | ≥ 1.25 ns |  | 1.434 | 1.363 |  | schematic |
+| flow_bit_fast | `accuracy.ready_period_min_ns` | ≥ 5 ns | 6.879 |  |  | 5.294 | schematic |
+| flow_bit_slow | `accuracy.ready_period_min_ns` | ≥ 9.5 ns |  | 10.09 | 10.22 |  | schematic |
+| flow_hold_delay_fast | `accuracy.hold_delay_ns` | ≥ 0.8 ns | 1.349 |  |  | 0.925 | schematic |
+| flow_hold_delay_slow | `accuracy.hold_delay_ns` | ≥ 1.8 ns |  | 2.199 | 1.934 |  | schematic |
 | flow_td_slow | `comparator_timing.td_ns` | ≥ 5 ns |  | 6.152 | 6.172 |  | configured |
 | flow_dac_step_fast | `dac_step.settle_ns` | ≤ 1.5 ns |  |  |  | 1.327 | schematic |
 
@@ -132,27 +144,106 @@ Written by `scripts/results_table.py` from the values that signoff judged in the
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| cell_ron | `switch_cell.ron_ohm` | ≤ 200 ohm | 102.4 | 146.2 | 174.4 | 100.3 | layout |
+| cell_ron | `switch_cell.ron_ohm` | ≤ 200 ohm | 93.52 | 128.5 | 155.9 | 93.94 | layout |
 <!-- results table: end -->
 
-In that run every row of the four configurations is met. The `model` rows come from the
+In that run every row of the four configurations is met but `range_power`, which stands in
+`signoff/pending`. The `model` rows come from the
 real-number model with its parameters from that corner's block runs (mismatch seed 1); the
-agreement row compares it with the transistors on all 33 conversions of the accuracy bench. The
+agreement row compares the noiseless model with the transistors on all 33 conversions of the
+accuracy bench, and `model_transition` their mid-scale transitions. The
 `flow_*` rows of the converter's configuration hold the figures that the OpenROAD constraints
 take (READY's shortest high time and period, HOLD's delay, TD and the DAC's settling) at the
 corners they stand for. The gain error is the attenuation of the DAC steps by the top-plate
 parasitic, mostly the comparator's input pair and the wiring. What stays open is listed in
-`signoff/pending`: the CI time and a stress crossing of the switch outside the sign-off corners.
+`signoff/pending`: the CI time, the 2.0 MS/s range's power at tt, and 4 mV of stress over
+1.98 V on the switch's boosted devices at ff.
+
+## 64-channel range
+
+In the 64-channel mode START runs at 2.0 MHz (64 channels at 30 kS/s need 1.92 MS/s), and the
+multiplexer may hold each channel for a track phase of up to 250 ns. The asynchronous loop
+converts exactly as at 4.0 MS/s and then waits for START. The longer period exposes two
+things, which the range's rows check:
+
+- The bootstrap capacitors recharge only while START is low, so through a 250 ns track phase
+  the boosted gate floats four times longer. At ff_hot it droops by 12.4 mV over that phase
+  (``switch`` bench), and the on-resistance at the end of it at ss_hot is held by the row
+  ``switch_ron_range``.
+- Power falls with the rate only as far as nothing draws current between conversions.
+
+The converter benches take the START period and the track time as parameters
+(``measure/bench.py``). The ``range`` bench converts eight levels alternating between +0.9 V and
+-0.9 V at 2.0 MS/s with a 250 ns track phase, in two primed runs side by side, at ss_cold and
+ff_hot for the spread and the gain error and at tt for power. Two plain decks settle the 1.96 V
+step at 2.0 MS/s, one with the 250 ns track phase at ff_hot and one with the 60 ns track phase
+at ss_hot. The model bench also converts a -1 dBFS sine of 1949 cycles in 4096 points
+(951.7 kHz) at 2.0 MS/s, with the same block figures (row ``sndr_range``). Their figures are in
+the results table above.
+
+### Energy a conversion
+
+``make power-breakdown`` converts five levels at tt at each rate with every block on its own
+supply and takes power over whole periods. Run on commit be07284 (extracted core and kit cells,
+logic as routed, DAC schematic):
+
+| Block | 4.0 MS/s, 60 ns track | 2.0 MS/s, 250 ns track | Energy a conversion |
+|---|---|---|---|
+| logic | 46.83 uW | 23.42 uW | 11.71 pJ |
+| comparator | 19.66 uW | 9.84 uW | 4.91 pJ |
+| ready detector | 15.10 uW | 7.55 uW | 3.77 pJ |
+| reference (VREFP) | 14.89 uW | 7.45 uW | 3.72 pJ |
+| DAC drivers (VDD) | 5.48 uW | 2.74 uW | 1.37 pJ |
+| switches | 2.81 uW | 1.41 uW | 0.70 pJ |
+| total | 104.77 uW | 52.40 uW | 26.19 pJ |
+
+The energy a conversion is the same at both rates to within 0.1%, so nothing draws current
+between conversions and power scales with the rate. At 2.0 MS/s the converter draws 52.4 uW
+against the range's 45 uW row (``range_power``), which leaves 22.5 pJ a conversion, 14% less
+than today. That row is not met and stands in ``signoff/pending``. The saving is the work of the
+energy step, which starts from a per-cell account of the logic's clocking (its twenty decision
+flip-flops are clocked ten times a conversion) and of the comparator's output branch.
 
 ## CPU time
 
-The whole `.ci/run` of commit 308eafe on a clean clone, with an empty HOME, took 45.4 minutes on
-8 cores against the 30 minutes we aim at, so `ci_time` stays in `signoff/pending`. The earlier run
-of 71ea6b0 took 63 minutes. A conversion of the accuracy sequence cost 73.1 CPU seconds at tt in
-that run (`cpu_sequence_s` 2411.8 for 33 conversions), 74.7 s at ss_cold, 70.4 s at ss_hot and
-71.9 s at ff_hot, against the 40 s that the 64-channel range and the drawn DAC need. It is not
-cheaper than before, because the same run now simulates the routed logic with the kit cells
-drawn, which alone costs about 20% more (below).
+The whole `.ci/run` of commit 72b660b on a clean clone, with an empty HOME, took 36.2 minutes on
+8 cores against the 30 minutes we aim at, so `ci_time` stays in `signoff/pending`. It ran on
+another machine than the run of 308eafe (45.4 minutes), and machines here differ up to threefold,
+so the two compare only through CPU seconds taken in one run. A conversion of the accuracy
+sequence cost 39.7 CPU seconds at tt in that run (`cpu_sequence_s` 1348.6 for 34 simulated
+conversions), 41.2 s at ss_cold, 37.9 s at ss_hot and 38.6 s at ff_hot, with about ten runs on
+the machine.
+
+The 64-channel range adds the `range` bench at tt, ss_cold and ff_hot (eight conversions and
+one priming conversion each, 400.8 to 427.5 CPU s a corner) and two settling decks, about 1,350
+CPU s in all, a tenth of the check's ngspice time (about 229 CPU minutes with eight cores busy
+from 3.8 to 32.4 minutes). A 500 ns period costs 6.4% more CPU than a 250 ns
+one, since the idle part of a period runs at the largest step (`power_breakdown`, side by side).
+
+A sampler beside the run of 72b660b counted the ngspice processes every 10 s; it is not part of
+the project. From 3.8 to 32.4 minutes 9.5 runs stood at once on average and at most 14, more than
+the eight cores, and the machine used at most 2.7 GB of memory, so memory does not bind. The cores
+were busy all through, so no order of the jobs brings the check to 30 minutes, and only a cheaper
+conversion will.
+
+| Minutes into the run | ngspice runs at once | Benches |
+|---|---|---|
+| 0 to 3.8 | 0 | tools, unit tests, the Icarus logic bench, the OpenROAD flow |
+| 3.8 to 15 | 10 | accuracy at four corners, settling, offset (30 samples, two at a time) |
+| 15 to 24 | 10 to 14 | accuracy, dac_hold and transfer, then noise and model |
+| 24 to 32 | 6 to 10 | dac_hold, odd_code, dac_weights, range at three corners, the range's settling, logic_gates, switch and comparator_timing |
+| 32 to 36.2 | 1 to 2 | the planted faults (199 s), then the comparator, ready detector and switch configurations |
+
+| Bench | Minutes into the run | CPU |
+|---|---|---|
+| accuracy, four corners side by side | 3.8 to 24.0 | 1290 to 1399 s of sequence, 237 to 289 s of search, a corner |
+| dac_hold at tt, 58 runs | 15.1 to 31.5 | 1432.5 s |
+| transfer at tt, 16 conversions in two runs | 15.4 to 22.7 | 638.4 s |
+| range, three corners side by side | 26.1 to 31.3 | 400.8 to 427.5 s a corner |
+| logic_gates, three corners | 27.4 to 32.4 | |
+| model, four corners | 22.9 to 25.5 | |
+
+The rest of this section is the profile of the run of 308eafe, on the other machine.
 
 ### Where the time goes
 
@@ -173,7 +264,7 @@ in CI). `make check` runs `signoff/bukrin.toml` with six jobs and the other conf
 eight. The command benches (accuracy, dac_hold, transfer) run two converter runs each.
 
 A sampler beside the run of 308eafe counted the ngspice processes and their memory every 10 s.
-It is not part of the project. Over the 43 minutes from the first ngspice run to the last, 9.5
+Over the 43 minutes from the first ngspice run to the last, 9.5
 runs stood at once on average, at most 16 for about a minute while the model's block runs started,
 and the machine used at most 19.2 GB of its 23 GB.
 
@@ -239,25 +330,37 @@ model replaces the switches, the DAC, the comparator and the ready detector:
 - the DAC as the held difference minus the measured differential step of every switched half,
   so the attenuation by the top-plate parasitic and the capacitor mismatch come with them;
 - the comparator's offset, its noise (the .noise estimate, so an estimate too) and its decision
-  time against overdrive, a line in ln(1 mV / overdrive) through the times at 1, 10 and 100 mV;
+  time against overdrive, a line in ln(1 mV / overdrive) through the 1 and 10 mV times below
+  10 mV and through the 10 and 100 mV times above;
 - the ready detector's delays, so READY, each bit's period and DONE follow the transistors'
   timing.
 
 Its block figures come as plusargs `+bukrin_NAME=VALUE` (the names are listed in
-`measure/model.py`), with `+bukrin_seed=N` for its noise and `+bukrin_temp_c` for kT/C; without
-them it uses the figures of the block runs at tt. `measure/characterise.py` makes those figures
+`measure/model.py`), with `+bukrin_seed=N` for its noise, `+bukrin_temp_c` for kT/C and
+`+bukrin_noise=0` to leave out kT/C and comparator noise. Without them it uses the figures that
+`scripts/model_defaults.py` wrote from the model bench at tt (mismatch seed 1), which
+`tests/test_model_defaults.py` compares with that run's record. The driver
+(`model/drive_tb.sv`) takes the START period and track time as `+drive_period_ns` and
+`+drive_track_ns`. `measure/characterise.py` makes those figures
 at any corner from short block runs through the corner's models and the extracted cells: switch
 resistance at six inputs and the hold delay, the held top-plate capacitance, every DAC step on
 the real top-plate load, the switches' and the comparator's offsets, the comparator's .noise
-estimate, its decision times and the ready detector's delays. Benches share no results, so
+estimate, its decision times and the ready detector's delays. The switch, offset and noise
+block runs use the decks of their own sign-off benches. Benches share no results, so
 the `model` bench and the accuracy bench each run it themselves.
 
-- The accuracy bench runs the characterisation beside its transistor runs, then the model on
-  the same 32 levels and the near-mid-scale level, and prints `model_error_lsb`, the largest
-  difference between the model's and the transistors' codes (row `agreement`).
+- The accuracy bench runs the characterisation beside its transistor runs, then the model,
+  noiseless, on the same 32 levels and the near-mid-scale level, and prints `model_error_lsb`,
+  the largest difference between the model's and the transistors' codes (row `agreement`). It
+  also finds the model's mid-scale transition by the same bisection of first decisions as the
+  transistors' and prints `model_transition_lsb`, the distance between the two (row
+  `model_transition`, at most 0.25 LSB).
 - The `model` bench runs the characterisation with one fixed-seed mismatch draw (seed 1), then
   a 4096-point coherent sine at -1 dBFS (1947 cycles, 1.901 MHz at 4.0 MS/s), and prints
-  `sndr_db` from numpy's FFT (rows `sndr` and `sndr_stretch`).
+  `sndr_db` from numpy's FFT (rows `sndr` and `sndr_stretch`). Beside it the model converts
+  1949 cycles at 2.0 MS/s (951.7 kHz, 500 ns period, 250 ns track phase) with the same block
+  figures and prints `sndr_range_db` (row `sndr_range`). Its seed-1 block runs draw their own
+  mismatch, which is not the converter's draw of seed 1 (below).
 - The `logic` bench is a self-checking Icarus bench (`tests/logic/model_tb.sv`) around the
   model with ideal block figures: normal conversions, DAC-hold mode, the mode changes of the
   design review and a reset test (rows `logic_bench` and `logic_reset`).
@@ -274,6 +377,48 @@ schematic in the block runs, mismatch seed 1:
 
 The stretch row is lost between 0.44 and 0.5 mV of comparator noise, against the .noise
 estimate of 0.275 mV at ss_hot.
+
+### Offset path
+
+ngspice draws each device's mismatch from one stream in the order in which it expands the
+netlist, so a block deck of seed 1 and the converter of seed 1 are two different draws. On an
+earlier switch the seed-1 model's mid-scale transition lay 1.56 LSB from the seed-1
+converter's for that reason alone. `make model-offset` therefore runs the offset and weights
+decks behind idle copies of every device that the converter expands ahead of each block, which
+gives the converter's own draw, and compares the mid-scale transition of the seed-1 converter
+at tt with that of the seed-1 model. Run on commit be07284:
+
+| Figure | Value |
+|---|---|
+| seed-1 comparator offset, converter's draw | -1.124 mV |
+| seed-1 switch offset (held difference of the switch block run) | +0.223 mV |
+| held difference of the seed-1 converter with both inputs at the common mode | +0.129 mV |
+| mid-scale transition of the seed-1 converter, transistors | -1257.3 uV |
+| mid-scale transition of the seed-1 model, converter's draw | -1379.4 uV |
+| model minus transistors | -0.062 LSB |
+| mid-scale transition of the seed-1 model, block decks' own draw | -1623.5 uV |
+
+The sign and scale of the offset path hold, since the model lands 0.06 LSB from the
+transistors with an offset of about 0.64 LSB. The `sndr` rows' seed-1 figures come from the
+block decks' own draw, one mismatch draw of the blocks and not that of the seed-1 converter.
+
+### Linearity over every code
+
+`make linearity` runs the `dac_weights` bench at tt with 30 fixed-seed mismatch samples and
+computes the DNL and INL over every code from each sample's measured weights, at the
+transitions that the noiseless model turns at. Run on commit be07284:
+
+| Weights | DNL | INL |
+|---|---|---|
+| nominal (no mismatch) | 0.096 LSB | 0.141 LSB |
+| worst of 30 samples | 0.292 LSB (sample 18) | 0.300 LSB (sample 8) |
+
+The transfer row reads a different thing. It takes the end-point deviation of 15 DC codes,
+and each code carries its own quantization of up to half an LSB, at both end points as well.
+Through the measured weights at tt the 15 levels alone read 0.571 LSB, and 0.43 to 0.93 LSB
+for a 914- or 915-code span over 14 steps. The transfer bench read exactly 0.571 LSB in the CI
+of 72b660b (1.071 LSB on the earlier switch in the CI of 308eafe), so its figure is that
+quantization, not the DAC's INL. The INL and DNL above are the converter's linearity.
 
 ## Ports
 
@@ -300,7 +445,7 @@ it, the comparator fires once a settling delay later, and that decision goes to 
 
 | Cell | Source | Layout | Function |
 |---|---|---|---|
-| sample_switch | cells/sample_switch.sch | layout/sample_switch.tcl | bootstrapped NMOS switch, one a side, with a HOLD output once it is off |
+| sample_switch | cells/sample_switch.sch | layout/sample_switch.tcl | bootstrapped NMOS switch, one a side, with a HOLD output once it is off; its BST pin takes the boosted well's junction in `spice/sample_switch_well.spice` |
 | cdac | cells/cdac.sch | | one side of the split DAC, 512 units of cap_mim_m3_1 with VREFP/VREFN drivers |
 | comparator | cells/comparator.sch | layout/comparator.tcl | StrongARM latch, NMOS input pair in a common-centroid array, outputs low in reset |
 | ready_detector | cells/ready_detector.sch | layout/ready_detector.tcl | READY, and CLKC with its delayed rising edge |
@@ -326,6 +471,9 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `make` | netlists the xschem cells, draws the layouts with Magic, runs the OpenROAD flow on the logic (about two minutes) and netlists its final netlist to kit-cell SPICE in `build/` |
 | `make sim` | converts eight levels from -1.1 V to +1.1 V at tt, two at a time, and prints each code beside its ideal code |
 | `make model-noise` | the model bench at ss_hot with the comparator noise at 0.35, 0.44 and 0.5 mV |
+| `make power-breakdown` | five conversions at tt at 4.0 and at 2.0 MS/s with every block on its own supply, and each block's power and energy a conversion |
+| `make model-offset` | the model bench at tt with the offset path: the seed-1 converter's mid-scale transition against the seed-1 model's |
+| `make linearity` | DNL and INL over every code from the DAC weights of 30 mismatch samples at tt, and `doc/linearity_tt.png` |
 | `make completed-stall` | the accuracy bench at tt on a copy with CLKC held low through one counted conversion; it must count 31 (about 50 minutes) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `make check` | the project's test command: unit tests, the Icarus logic bench, then `signoff run` on every configuration in `signoff/` |
