@@ -26,12 +26,12 @@ module bukrin_adc (
     // The defaults between the markers are written by scripts/model_defaults.py from the model
     // bench at tt (mismatch seed 1); a runner passes every one.
     // DEFAULTS BEGIN
-    real ron_ohm [0:5] = '{79.718, 83.808, 88.034, 92.46, 97.14, 102.14};
-    real weight_p [0:8] = '{0.981299, 1.94785, 3.90968, 7.84236, 15.6672, 31.3772, 62.7439, 125.39, 250.771};
-    real weight_n [0:8] = '{0.976026, 1.97294, 3.91373, 7.84154, 15.6807, 31.3819, 62.7615, 125.354, 250.829};
-    real hold_delay_s = 1.27258e-09;
-    real top_cap_f = 4.82636e-12;
-    real switch_offset_v = -0.0002173;
+    real ron_ohm [0:5] = '{75.116, 78.596, 82.1, 85.7, 89.46, 93.4};
+    real weight_p [0:8] = '{0.983757, 1.94934, 3.90323, 7.8462, 15.6819, 31.3806, 62.7498, 125.403, 250.801};
+    real weight_n [0:8] = '{0.97449, 1.95395, 3.9081, 7.83247, 15.6826, 31.383, 62.7097, 125.366, 250.755};
+    real hold_delay_s = 1.34857e-09;
+    real top_cap_f = 4.82654e-12;
+    real switch_offset_v = -8.6e-05;
     real comparator_offset_v = -0.00174875;
     real comparator_noise_v = 0.000256056;
     real decision_s_1mv = 2.73227e-09;
