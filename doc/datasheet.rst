@@ -6,7 +6,7 @@ channel multiplexer of a neural recording chip, with a second range at 2.0 MS/s 
 64-channel mode.
 
 Every figure on this sheet names the run that made it and says whether it comes from the
-real-number model, from the schematic, or from an extracted layout. ``CI of 72b660b``
+real-number model, from the schematic, or from an extracted layout. ``CI of 0011d9d``
 means the whole ``.ci/run`` of that commit on a clean clone with an empty HOME. In that run the
 comparator, the ready detector, the sampling switches and every kit cell are simulated from
 their extracted layouts (capacitance only), the logic is the OpenROAD flow's final netlist with
@@ -24,7 +24,7 @@ Features
 - StrongARM comparator and a ready detector whose delay gives the DAC its settling time.
 - DAC-hold test mode: one comparison of the held input against the transition of any code.
 - 1.62 V to 1.98 V, 0 to 85 C; power 104.8 uW at 4.0 MS/s and 52.4 uW at 2.0 MS/s at
-  tt (CI of 72b660b, schematic), 26.2 pJ a conversion at either rate.
+  tt (CI of 0011d9d, schematic), 26.2 pJ a conversion at either rate.
 - A real-number SystemVerilog model (``model/bukrin_adc.sv``) that instantiates the logic as
   built and takes its parameters from block simulations at the corner.
 
@@ -148,7 +148,7 @@ figure that the range has no row for, and a blank typical value a row that is no
 
 .. main characteristics: begin
 
-Written by ``scripts/results_table.py`` from the values that signoff judged in the whole ``.ci/run`` of commit 72b660b on a clean clone with an empty HOME (36 minutes on 8 cores).
+Written by ``scripts/results_table.py`` from the values that signoff judged in the whole ``.ci/run`` of commit 0011d9d on a clean clone with an empty HOME (35 minutes on 8 cores).
 
 +----------------------------------------+--------+---------------------------------------+---------------------------------------+
 | Characteristic                         | Unit   | 4.0 MS/s                              | 2.0 MS/s                              |
@@ -190,7 +190,7 @@ from the real-number model with its parameters from that corner's block runs, an
 
 .. results table: begin
 
-Written by ``scripts/results_table.py`` from the values that signoff judged in the whole ``.ci/run`` of commit 72b660b on a clean clone with an empty HOME (36 minutes on 8 cores).
+Written by ``scripts/results_table.py`` from the values that signoff judged in the whole ``.ci/run`` of commit 0011d9d on a clean clone with an empty HOME (35 minutes on 8 cores).
 
 ``signoff/bukrin.toml``
 
@@ -879,7 +879,7 @@ The DNL and INL over every code come from the measured DAC weights (``dac_weight
 The ``transfer`` row is not the converter's INL. It reads the end-point deviation of 15 DC
 codes, and each code carries its own quantization of up to half an LSB, end points included.
 Through the tt weights the 15 levels alone read 0.571 LSB, exactly the figure of the
-``transfer`` bench in the CI of 72b660b, so that row shows the quantization of its 15 codes and
+``transfer`` bench in the CI of 0011d9d, so that row shows the quantization of its 15 codes and
 not the DAC's INL.
 
 Timing
@@ -896,12 +896,12 @@ Timing
    CODE    ===== previous code ================================================X== new
    DONE    ‾‾‾‾‾‾‾‾‾‾‾‾\___________________________________________________/‾‾‾‾\__
 
-In the accuracy run at tt (CI of 72b660b, extracted core and kit cells, logic as routed) each bit's CLKC period is 7.02 ns for the first and 8.56 ns for the ninth, and the near-mid-scale conversion makes its last decision 79.5 ns after the sample edge. The last decision of any conversion comes 116.6 ns after the sample edge at ss_cold and 117.8 ns at ss_hot (row ``last_bit``, at most 170 ns). READY stays high at least 0.654 ns and its rising edges come at least 5.29 ns apart at ff_hot. DONE rises at least 1.18 ns after the last CODE bit at tt, 0.85 ns at ff_hot, 2.02 ns at ss_cold and 1.96 ns at ss_hot, and 1.22 ns after TEST_OUT in DAC-hold mode at tt. At 2.0 MS/s the conversion is the same, and the converter waits for START after DONE: the last decision comes 116.3 ns after the sample edge at ss_cold and 63.1 ns at ff_hot (``range`` bench).
+In the accuracy run at tt (CI of 0011d9d, extracted core and kit cells, logic as routed) each bit's CLKC period is 7.02 ns for the first and 8.56 ns for the ninth, and the near-mid-scale conversion makes its last decision 79.5 ns after the sample edge. The last decision of any conversion comes 116.6 ns after the sample edge at ss_cold and 117.8 ns at ss_hot (row ``last_bit``, at most 170 ns). READY stays high at least 0.654 ns and its rising edges come at least 5.29 ns apart at ff_hot. DONE rises at least 1.18 ns after the last CODE bit at tt, 0.85 ns at ff_hot, 2.02 ns at ss_cold and 1.96 ns at ss_hot, and 1.22 ns after TEST_OUT in DAC-hold mode at tt. At 2.0 MS/s the conversion is the same, and the converter waits for START after DONE: the last decision comes 116.3 ns after the sample edge at ss_cold and 63.1 ns at ff_hot (``range`` bench).
 
 .. figure:: conversion_tt.png
 
    One conversion: the top-plate difference halving bit by bit, CLKC, READY and DONE.
-   Accuracy run at tt in the CI of 72b660b, extracted comparator, ready detector, switches and kit cells, logic as routed, drawn by ``scripts/plot_conversion.py``.
+   Accuracy run at tt in the CI of 0011d9d, extracted comparator, ready detector, switches and kit cells, logic as routed, drawn by ``scripts/plot_conversion.py``.
 
 DAC-hold test procedure
 -----------------------
@@ -950,7 +950,7 @@ model bench's block runs at tt, written into it by ``scripts/model_defaults.py``
 track time as ``+drive_period_ns`` and ``+drive_track_ns``, for the 2.0 MS/s range. A chip simulation at another corner takes the figures that
 ``measure/characterise.py`` prints for it (``benches/blocks/run.py`` under ``signoff sim``).
 
-.. list-table:: Figures from the block runs of the accuracy bench (nominal, no mismatch; CI of 72b660b)
+.. list-table:: Figures from the block runs of the accuracy bench (nominal, no mismatch; CI of 0011d9d)
    :header-rows: 1
 
    * - Figure
@@ -1015,12 +1015,12 @@ Plots
 .. figure:: transfer_tt.png
 
    Transfer at tt: 15 DC levels from -0.875 V + 0.5 LSB in steps of 0.125 V, and each code's
-   distance from the end-point line, which is the quantization of the 15 codes. Transfer bench at tt in the CI of 72b660b, extracted core and kit cells, logic as routed, drawn by ``scripts/plot_transfer.py``.
+   distance from the end-point line, which is the quantization of the 15 codes. Transfer bench at tt in the CI of 0011d9d, extracted core and kit cells, logic as routed, drawn by ``scripts/plot_transfer.py``.
 
 .. figure:: model_spectrum_tt.png
 
    Spectrum of the real-number model at tt, 4096 points, -1 dBFS at 1.901 MHz.
-   Model bench at tt in the CI of 72b660b: SNDR 60.14 dB, block figures from that corner's runs with mismatch seed 1. The largest spur, 81.8 dB below the fundamental at 1.507 MHz, is the fifth harmonic folded back. Drawn by ``scripts/plot_spectrum.py``.
+   Model bench at tt in the CI of 0011d9d: SNDR 60.14 dB, block figures from that corner's runs with mismatch seed 1. The largest spur, 81.8 dB below the fundamental at 1.507 MHz, is the fifth harmonic folded back. Drawn by ``scripts/plot_spectrum.py``.
 
 .. figure:: layout_comparator.png
 
@@ -1049,5 +1049,5 @@ Limitations
   a conversion takes 26.2 pJ at either rate.
 - Comparator noise is an estimate from ``.noise``; ngspice has no periodic noise analysis.
   The model draws it at every decision.
-- The whole CI run takes 36 minutes on 8 cores against the 30 minutes aimed at
-  (``ci_time``, CI of 72b660b).
+- The whole CI run takes 35 minutes on 8 cores against the 30 minutes aimed at
+  (``ci_time``, CI of 0011d9d).

@@ -225,7 +225,7 @@ two reviews whose work is not built yet are listed as open, with the run that wi
        junction (area 16.16 um2, perimeter 18.22 um of the drawn well) beside every instance.
        The bootstrap capacitor grew from 7 x 7 to 7 x 11 um, which brings the margin back.
      - ``switch`` at ss_cold and ss_hot, and ``switch_cell`` in ``signoff/sample_switch.toml``:
-       128.5 and 155.8 ohm at ss_cold and ss_hot (``switch``), 128.5 and 155.9 ohm (``switch_cell``), in the CI of 72b660b. The 2.0 MS/s range's ``switch.ron_long_track_ohm`` at the end of a 250 ns
+       128.5 and 155.8 ohm at ss_cold and ss_hot (``switch``), 128.5 and 155.9 ohm (``switch_cell``), in the CI of 0011d9d. The 2.0 MS/s range's ``switch.ron_long_track_ohm`` at the end of a 250 ns
        track phase (row ``switch_ron_range``): 156.0 ohm at ss_hot in the same run.
    * - R21
      - The agreement row was set by the model's noise draw on the near-mid-scale conversion, so
@@ -235,7 +235,7 @@ two reviews whose work is not built yet are listed as open, with the run that wi
        mid-scale transition by the same bisection of first decisions in Icarus as the
        transistors'.
      - ``accuracy.model_error_lsb`` (row ``agreement``) and ``accuracy.model_transition_lsb``
-       (row ``model_transition``, at most 0.25 LSB) at every corner: 0, 1, 1 and 0 LSB for the codes and 0, 0.063, 0.063 and 0.063 LSB for the transitions at tt, ss_cold, ss_hot and ff_hot in the CI of 72b660b.
+       (row ``model_transition``, at most 0.25 LSB) at every corner: 0, 1, 1 and 0 LSB for the codes and 0, 0.063, 0.063 and 0.063 LSB for the transitions at tt, ss_cold, ss_hot and ff_hot in the CI of 0011d9d.
    * - R22
      - No check exercised the model's offset and mismatch path, so a wrong sign or scale would
        pass every row.
@@ -267,7 +267,7 @@ two reviews whose work is not built yet are listed as open, with the run that wi
        10 mV and through the 10 and 100 mV points above. The ``.noise`` analysis adds a
        junction gmin of 1e-10 S, which moves the density by 0.03% and converges at every corner.
      - ``tests/test_model.py`` (the three points within 0.05 ns, bends either way); ``noise`` at
-       every corner with no fallback note: 0.256, 0.292, 0.275 and 0.310 mV at tt, ss_cold, ss_hot and ff_hot in the CI of 72b660b.
+       every corner with no fallback note: 0.256, 0.292, 0.275 and 0.310 mV at tt, ss_cold, ss_hot and ff_hot in the CI of 0011d9d.
    * - R26
      - CI could not reach 30 minutes if the cost cut covered only the landed rows.
      - Serious
@@ -277,8 +277,8 @@ two reviews whose work is not built yet are listed as open, with the run that wi
        limit, the integration method and the included cells were measured and left, since none
        saved time. The 2.0 MS/s range runs eight conversions at three corners and two settling
        decks, about a tenth of the check's ngspice time.
-     - The README's CPU section, with the CI of 72b660b: 36.2 minutes on 8 cores, 38 to 41 CPU
-       seconds a conversion on that machine, and the cores busy from 3.8 to 32.4 minutes. The
+     - The README's CPU section, with the CI of 0011d9d: 34.5 minutes on 8 cores, 37.5 to 40.7
+       CPU seconds a conversion on that machine, and the cores busy from 3.8 to 31.4 minutes. The
        30-minute aim is not met, and ``ci_time`` stays in ``signoff/pending``.
    * - R27
      - A 0.3 ns DONE margin is below a receiver's setup time at the slow corners.
@@ -340,7 +340,7 @@ two reviews whose work is not built yet are listed as open, with the run that wi
      - Open, with the energy step. It starts from a per-cell account of the logic at tt, checked
        against a transient with the cell groups on their own supply branches. Until then the
        2.0 MS/s range's power row (``range_power``, 52.40 uW against 45 uW at tt in the CI of
-       72b660b) stays in ``signoff/pending``.
+       0011d9d) stays in ``signoff/pending``.
      - ``make power-breakdown`` on be07284 gives each block's energy a conversion at both rates
        (logic 11.7, comparator 4.9, ready detector 3.8, reference 3.7, DAC drivers 1.4, switches
        0.7 pJ at tt). The per-cell account is not built yet.

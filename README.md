@@ -32,7 +32,7 @@ rising edge. Both hold until the next conversion ends.
 ![One conversion at tt](doc/conversion_tt.png)
 
 The figure is the third conversion of the accuracy bench at tt (+0.9 V, code 982) in the whole
-`.ci/run` of commit 72b660b, with the comparator, ready detector, switches and kit cells
+`.ci/run` of commit 0011d9d, with the comparator, ready detector, switches and kit cells
 extracted and the logic as routed, drawn by `scripts/plot_conversion.py` from that run's waveform
 table. DONE rises about 87 ns after the sample edge.
 
@@ -55,7 +55,7 @@ Rows with samples give the worst of their 30 fixed-seed mismatch samples. The no
 estimate from .noise, as ngspice has no periodic noise analysis.
 
 <!-- results table: begin -->
-Written by `scripts/results_table.py` from the values that signoff judged in the whole `.ci/run` of commit 72b660b on a clean clone with an empty HOME (36 minutes on 8 cores).
+Written by `scripts/results_table.py` from the values that signoff judged in the whole `.ci/run` of commit 0011d9d on a clean clone with an empty HOME (35 minutes on 8 cores).
 
 `signoff/bukrin.toml`
 
@@ -206,42 +206,43 @@ flip-flops are clocked ten times a conversion) and of the comparator's output br
 
 ## CPU time
 
-The whole `.ci/run` of commit 72b660b on a clean clone, with an empty HOME, took 36.2 minutes on
-8 cores against the 30 minutes we aim at, so `ci_time` stays in `signoff/pending`. It ran on
-another machine than the run of 308eafe (45.4 minutes), and machines here differ up to threefold,
-so the two compare only through CPU seconds taken in one run. A conversion of the accuracy
-sequence cost 39.7 CPU seconds at tt in that run (`cpu_sequence_s` 1348.6 for 34 simulated
-conversions), 41.2 s at ss_cold, 37.9 s at ss_hot and 38.6 s at ff_hot, with about ten runs on
-the machine.
+The whole `.ci/run` of commit 0011d9d on a clean clone, with an empty HOME, took 34.5 minutes on
+8 cores against the 30 minutes we aim at, so `ci_time` stays in `signoff/pending`; the run of
+72b660b before it, with the same figures, took 36.2 minutes on the same machine. The run of
+308eafe (45.4 minutes) ran on another machine, and machines here differ up to threefold, so
+the two compare only through CPU seconds taken in one run. A conversion of the accuracy
+sequence cost 39.3 CPU seconds at tt in the run of 0011d9d (`cpu_sequence_s` 1337.0 for 34
+simulated conversions), 40.7 s at ss_cold, 37.5 s at ss_hot and 37.9 s at ff_hot, with about
+ten runs on the machine.
 
 The 64-channel range adds the `range` bench at tt, ss_cold and ff_hot (eight conversions and
-one priming conversion each, 400.8 to 427.5 CPU s a corner) and two settling decks, about 1,350
-CPU s in all, a tenth of the check's ngspice time (about 229 CPU minutes with eight cores busy
-from 3.8 to 32.4 minutes). A 500 ns period costs 6.4% more CPU than a 250 ns
-one, since the idle part of a period runs at the largest step (`power_breakdown`, side by side).
+one priming conversion each, 384.1 to 409.5 CPU s a corner) and two settling decks, about 1,300
+CPU s in all, a tenth of the check's ngspice time (about 220 CPU minutes with eight cores busy
+from 3.8 to 31.4 minutes). A 500 ns period costs 6.4% more CPU than a 250 ns one, since the
+idle part of a period runs at the largest step (`power_breakdown`, side by side).
 
-A sampler beside the run of 72b660b counted the ngspice processes every 10 s; it is not part of
-the project. From 3.8 to 32.4 minutes 9.5 runs stood at once on average and at most 14, more than
-the eight cores, and the machine used at most 2.7 GB of memory, so memory does not bind. The cores
-were busy all through, so no order of the jobs brings the check to 30 minutes, and only a cheaper
-conversion will.
+A sampler beside the run of 0011d9d counted the ngspice processes every 10 s; it is not part of
+the project. From 3.8 to 31.4 minutes 9.6 runs stood at once on average and at most 17, more than
+the eight cores, and the machine used at most 2.7 GB of memory, so memory does not bind. The
+cores were busy all through, so no order of the jobs brings the check to 30 minutes, and only a
+cheaper conversion will.
 
 | Minutes into the run | ngspice runs at once | Benches |
 |---|---|---|
 | 0 to 3.8 | 0 | tools, unit tests, the Icarus logic bench, the OpenROAD flow |
 | 3.8 to 15 | 10 | accuracy at four corners, settling, offset (30 samples, two at a time) |
-| 15 to 24 | 10 to 14 | accuracy, dac_hold and transfer, then noise and model |
-| 24 to 32 | 6 to 10 | dac_hold, odd_code, dac_weights, range at three corners, the range's settling, logic_gates, switch and comparator_timing |
-| 32 to 36.2 | 1 to 2 | the planted faults (199 s), then the comparator, ready detector and switch configurations |
+| 15 to 23 | 10 to 17 | accuracy, dac_hold and transfer, then noise and model |
+| 23 to 31.4 | 6 to 10 | dac_hold, odd_code, dac_weights, range at three corners, the range's settling, logic_gates, switch and comparator_timing |
+| 31.4 to 34.5 | 0 to 2 | the planted faults (156 s), then the comparator, ready detector and switch configurations |
 
 | Bench | Minutes into the run | CPU |
 |---|---|---|
-| accuracy, four corners side by side | 3.8 to 24.0 | 1290 to 1399 s of sequence, 237 to 289 s of search, a corner |
-| dac_hold at tt, 58 runs | 15.1 to 31.5 | 1432.5 s |
-| transfer at tt, 16 conversions in two runs | 15.4 to 22.7 | 638.4 s |
-| range, three corners side by side | 26.1 to 31.3 | 400.8 to 427.5 s a corner |
-| logic_gates, three corners | 27.4 to 32.4 | |
-| model, four corners | 22.9 to 25.5 | |
+| accuracy, four corners side by side | 3.8 to 23.7 | 1275 to 1383 s of sequence, 224 to 277 s of search, a corner |
+| dac_hold at tt, 58 runs | 14.8 to 31.0 | 1440.2 s |
+| transfer at tt, 16 conversions in two runs | 15.4 to 22.7 | 656.2 s |
+| range, three corners side by side | 26.0 to 30.4 | 384.1 to 409.5 s a corner |
+| logic_gates, three corners | 27.2 to 31.4 | |
+| model, four corners | 22.7 to 25.1 | |
 
 The rest of this section is the profile of the run of 308eafe, on the other machine.
 
@@ -417,7 +418,7 @@ The transfer row reads a different thing. It takes the end-point deviation of 15
 and each code carries its own quantization of up to half an LSB, at both end points as well.
 Through the measured weights at tt the 15 levels alone read 0.571 LSB, and 0.43 to 0.93 LSB
 for a 914- or 915-code span over 14 steps. The transfer bench read exactly 0.571 LSB in the CI
-of 72b660b (1.071 LSB on the earlier switch in the CI of 308eafe), so its figure is that
+of 0011d9d (1.071 LSB on the earlier switch in the CI of 308eafe), so its figure is that
 quantization, not the DAC's INL. The INL and DNL above are the converter's linearity.
 
 ## Ports
