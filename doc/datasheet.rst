@@ -848,7 +848,7 @@ logic as routed, DAC schematic):
      - 52.40 uW
      - 26.19 pJ
 
-The 2.0 MS/s range misses its 45 uW row (``range_power``), which leaves 22.5 pJ a conversion.
+The 2.0 MS/s range misses its 45 uW row (``range_power``), which leaves 22.5 pJ a conversion, and the energy step that will meet it is not built yet.
 
 Linearity
 ---------

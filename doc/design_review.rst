@@ -343,7 +343,10 @@ two reviews whose work is not built yet are listed as open, with the run that wi
        0011d9d) stays in ``signoff/pending``.
      - ``make power-breakdown`` on be07284 gives each block's energy a conversion at both rates
        (logic 11.7, comparator 4.9, ready detector 3.8, reference 3.7, DAC drivers 1.4, switches
-       0.7 pJ at tt). The per-cell account is not built yet.
+       0.7 pJ at tt). Attempts in scratch copies, recorded in ``signoff/pending``: clock gates on
+       the decision flip-flops in three groups a side saved 1.53 pJ with the flow's checks
+       carried through the gates (R42), the ready detector 0.34 pJ and the comparator's latch
+       0.21 pJ. None is merged yet, and the per-cell account is not built.
    * - R42
      - A clock gate on OUTP or OUTN would silently stop the flow's checks of the decision
        flip-flops.

@@ -299,6 +299,15 @@ CPU time
 * **Power at 2.0 MS/s.** The range's power at tt is 52.4 uW against its 45 uW row, with 26.2 pJ
   a conversion at both rates. Nothing draws current between conversions, so only less energy a
   conversion will meet the row. It stays in ``signoff/pending`` for the energy step.
+* **Energy attempts, in scratch copies.** A clock gate on START for the test-mode registers
+  delayed their DAC controls by about 0.5 ns at the slow library, against HOLD's 1.8 ns, and
+  the flow's setup slack went to -0.035 ns, since the kit has rising-edge clock gates only.
+  Clock gates on the decision flip-flops saved 1.53 pJ. The flow's constraints stopped the
+  comparator clocks at the first gate, so they now pass over clock-gate cells and fail unless
+  each comparator output clocks exactly ten flip-flops. yosys-slang defines ``SYNTHESIS``, so
+  an instantiated kit gate needs ``read_liberty -lib`` before ``read_slang``. In the ready
+  detector a keeper on the ramp reader saved nothing, since the crowbar moved into the SETTLED
+  inverter, while an hvt reader saved 0.20 pJ. Magic's MIM generator draws at least 2 x 2 um.
 
 Open
 ----

@@ -200,7 +200,10 @@ logic as routed, DAC schematic):
 The energy a conversion is the same at both rates to within 0.1%, so nothing draws current
 between conversions and power scales with the rate. At 2.0 MS/s the converter draws 52.4 uW
 against the range's 45 uW row (``range_power``), which leaves 22.5 pJ a conversion, 14% less
-than today. That row is not met and stands in ``signoff/pending``. The saving is the work of the
+than today. That row is not met and stands in ``signoff/pending``. Attempts measured in scratch copies of
+0011d9d (records in `signoff/pending`): clock gates on the decision flip-flops in three groups a
+side save 1.53 pJ, the ready detector's ramp reader and capacitor 0.34 pJ and the comparator's
+latch 0.21 pJ, with their rows met, which comes to about 24.1 pJ together, still short. The saving is the work of the
 energy step, which starts from a per-cell account of the logic's clocking (its twenty decision
 flip-flops are clocked ten times a conversion) and of the comparator's output branch.
 
