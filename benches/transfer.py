@@ -5,8 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import conversions  # noqa: E402
-from measure.bench import LEAD, PERIOD, BenchError, Environment, primed_parts, simulate, run_bench  # noqa: E402
+from measure import conversions, sequence  # noqa: E402
+from measure.bench import BenchError, Environment, primed_parts, run_bench  # noqa: E402
 from measure.transfer import endpoint_inl  # noqa: E402
 
 COUNT = 15
@@ -22,13 +22,8 @@ def levels(lsb):
 
 
 def convert(env, index, run_levels, primed):
-    name = f"part{index}"
-    stop = LEAD + len(run_levels) * PERIOD
-    waves, cpu = simulate(env, name, run_levels, stop, SIGNALS, folder=name)
-    records = conversions.split(waves, env.vdd)
-    if len(records) != len(run_levels):
-        raise BenchError(f"{name}: {len(records)} sample edges, expected {len(run_levels)}")
-    return (records[1:] if primed else records), cpu
+    _, records, _, cpu = sequence.run_records(env, f"part{index}", run_levels, primed, SIGNALS)
+    return records, cpu
 
 
 def main():

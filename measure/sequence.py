@@ -17,19 +17,22 @@ def alternating(level, count):
     return [level if index % 2 == 0 else -level for index in range(count)]
 
 
-def convert(env, name, run_levels, primed, signals, timing=FULL_RATE):
-    """Converts run_levels in one run, as primed_parts gives them.
-
-    A primed run's first conversion only sets the state that the first counted one starts from,
-    so it is dropped. Power is taken over whole periods after the first one. DAC margins are
-    read only where the top plates and CLKC are saved.
-    """
+def run_records(env, name, run_levels, primed, signals, timing=FULL_RATE):
+    """Converts run_levels in one run, as primed_parts gives them, and returns (waves, records,
+    stop, cpu). A primed run's first conversion only sets the state that the first counted one
+    starts from, so it is dropped."""
     stop = LEAD + len(run_levels) * timing.period
     waves, cpu = simulate(env, name, run_levels, stop, signals, folder=name, timing=timing)
     records = conversions.split(waves, env.vdd)
     if len(records) != len(run_levels):
         raise BenchError(f"{name}: {len(records)} sample edges, expected {len(run_levels)}")
-    records = records[1:] if primed else records
+    return waves, (records[1:] if primed else records), stop, cpu
+
+
+def convert(env, name, run_levels, primed, signals, timing=FULL_RATE):
+    """As run_records, with power over whole periods after the first one and the DAC margins,
+    which are read only where the top plates and CLKC are saved."""
+    waves, records, stop, cpu = run_records(env, name, run_levels, primed, signals, timing)
     power = conversions.power(waves, env.vdd, env.vref, LEAD + timing.period, stop)
     margins = []
     if {"topp", "topn", "clkc"} <= set(waves.signals):
