@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from measure.bench import ROOT, BenchError, run_ngspice
+from measure.supplies import anchored_includes
 
 WORKERS = 3
 LEVELS = [str(index) for index in range(6)]
@@ -120,17 +121,8 @@ def converter_ahead(block_instance, fixture=None, converter=None):
 def converter_includes(converter=None, folder=None):
     """The .include lines of the converter's top level, each anchored to the top level's folder,
     so that the idle copies of its blocks find the subcircuits it defines beside itself."""
-    folder = Path(folder or CONVERTER.parent)
-    lines = []
-    for line in (converter or CONVERTER.read_text()).split("\n"):
-        words = line.split()
-        if len(words) != 2 or words[0].lower() != ".include":
-            continue
-        path = Path(words[1]) if words[1].startswith("/") else folder / words[1]
-        if not path.is_file():
-            raise BenchError(f"the converter includes {path}, which does not exist")
-        lines.append(f".include {path}")
-    return lines
+    text = anchored_includes(converter or CONVERTER.read_text(), folder or CONVERTER.parent)
+    return [line for line in text.split("\n") if line.lower().startswith(".include")]
 
 
 def converter_order(text, dut_instance, ahead):
